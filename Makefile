@@ -2,22 +2,46 @@ VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CELLS := ota cmfb
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+BLOCK ?= ota
+CROSSINGS := ss_cold_high ff_hot_low ss_passive_fast ff_passive_slow
+CROSSING_BENCHES := ota_ac ota_loop cm_loop startup control offset stage settle stage_cm inl noise testmode
+comma := ,
+space := $(empty) $(empty)
 
-.PHONY: setup test signoff check plots clean
+.PHONY: setup test layout signoff check plots mismatch mismatch-block crossings clean
 
 setup: $(VENV)/.ready
 
 $(VENV)/.ready:
 	/usr/bin/python3 -m venv $(VENV)
-	$(VENV)/bin/pip install --quiet numpy scipy pytest matplotlib
+	$(VENV)/bin/pip install --quiet numpy scipy pytest matplotlib klayout==0.30.12
 	touch $@
 
 test: setup
 	python3 -m pytest -q tests
 
-signoff: setup
-	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
-	@echo "pending:"; cat signoff/pending
+layout: $(CELLS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
+	test -s $@
+
+# the configurations run side by side, each with its own log
+signoff: setup layout
+	@mkdir -p build/logs
+	@for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  ( signoff run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status ) & \
+	done; wait
+	@status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "== signoff run $$config"; cat build/logs/$$name.log; \
+	  [ "$$(cat build/logs/$$name.status)" = 0 ] || status=1; \
+	done; echo "pending:"; cat signoff/pending; exit $$status
 
 check: signoff test
 
@@ -25,6 +49,25 @@ check: signoff test
 plots: setup
 	signoff sim signoff/anafold.toml stage --corner tt
 	python3 scripts/plot_stage.py build/signoff/anafold.sim.stage/spec/stage/tt/stage_wave.dat doc/stage_tt.png
+
+# 300 fixed seeds of offset and stage_cm on the schematic, outside CI
+mismatch: setup
+	signoff sim signoff/anafold.toml offset stage_cm --schematic --corner tt --samples 300 \
+	  --out build/mismatch/all | tee build/mismatch.log
+
+# the same with mismatch left on in one block only: make mismatch-block BLOCK=cmfb
+mismatch-block: setup
+	rm -rf build/mismatch/$(BLOCK)
+	python3 scripts/mismatch_only.py circuit build/mismatch/$(BLOCK)/circuit $(BLOCK)
+	signoff sim -D circuit=build/mismatch/$(BLOCK)/circuit signoff/anafold.toml offset stage_cm \
+	  --schematic --corner tt --samples 300 --out build/mismatch/$(BLOCK)/runs | tee build/mismatch-$(BLOCK).log
+
+# every bench once at the crossings of the supply, temperature and passive ranges, outside CI
+crossings: setup layout
+	mkdir -p build/crossings
+	{ echo 'name = "crossings"'; cat signoff/anafold.toml bench/crossings.toml; } > build/crossings/crossings.toml
+	signoff sim build/crossings/crossings.toml $(CROSSING_BENCHES) --corner $(subst $(space),$(comma),$(CROSSINGS)) \
+	  --samples 0 --out build/crossings/runs | tee build/crossings.log
 
 clean:
 	rm -rf build

@@ -6,6 +6,11 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 LEVELS = [-0.6 + 0.075 * k for k in range(17)]
 
+# each phase 2 starts from the reset, so two cycles of operation reach the held level
+SETTLE_CYCLES = 2
+READ_CYCLES = 4
+PERIOD = 500
+
 
 def wrap(points, width=90):
     lines, line = [], ""
@@ -49,6 +54,10 @@ vhold HOLDS 0 0
 
 .control
 set num_threads=1
+op
+let vb_start = v(xdut.vb)
+alterparam vcmfb_start = $&vb_start
+reset
 save v(OUTP) v(OUTN)
 tran 1n 8.5u
 let vod = v(OUTP) - v(OUTN)
@@ -74,9 +83,10 @@ def logic_pwl(events, initial):
 
 
 def testmode_deck():
-    # each configuration starts at a PHI2 rising edge: eight cycles of operation, then HOLD
-    # with OUTP and then OUTN on the test pin for four cycles each
-    starts = [245, 8245, 16245]
+    # each configuration starts at a PHI2 rising edge: SETTLE_CYCLES of operation, then HOLD
+    # with OUTP and then OUTN on the test pin for READ_CYCLES each
+    length = (SETTLE_CYCLES + 2 * READ_CYCLES) * PERIOD
+    starts = [245 + index * length for index in range(3)]
     codes = [(0, 1), (1, 0), (1, 1)]
     cfg0, cfg1, hold, tsel0, tsel1, reads = [], [], [], [], [], []
     for index, start in enumerate(starts):
@@ -84,11 +94,12 @@ def testmode_deck():
         if index:
             cfg0.append((start, low))
             cfg1.append((start, high))
-        held = start + 4000
-        hold += [(held, 1), (held + 4000, 0)]
-        tsel0 += [(held, 1), (held + 2000, 0)]
-        tsel1 += [(held + 2000, 1), (held + 4000, 0)]
-        reads += [(held + 1995, "p", index), (held + 3995, "n", index)]
+        held = start + SETTLE_CYCLES * PERIOD
+        read = READ_CYCLES * PERIOD
+        hold += [(held, 1), (held + 2 * read, 0)]
+        tsel0 += [(held, 1), (held + read, 0)]
+        tsel1 += [(held + read, 1), (held + 2 * read, 0)]
+        reads += [(held + read - 5, "p", index), (held + 2 * read - 5, "n", index)]
     measures = "\n".join(
         f"meas tran tout_{side}{index} find v(TOUT) at={time}n\n"
         f"meas tran out_{side}{index} find v(OUT{side.upper()}) at={time}n\n"
@@ -104,9 +115,9 @@ vinn INN0 0 1.2
 vphi1 PHI1S 0 PULSE({{dvdd}} 0 240n 1n 1n 254n 500n)
 vphi2 PHI2S 0 PULSE(0 {{dvdd}} 245n 1n 1n 244n 500n)
 
-* inputs shorted, then the positive and the negative reference step; in each, eight cycles of
-* operation, then HOLD with OUTP and OUTN on the test pin for four cycles each; every change
-* is made at a PHI2 rising edge, as the sequencer does
+* inputs shorted, then the positive and the negative reference step; in each, {SETTLE_CYCLES} cycles of
+* operation, then HOLD with OUTP and OUTN on the test pin for {READ_CYCLES} cycles each; every
+* change is made at a PHI2 rising edge, as the sequencer does
 vcfg0 CFG0S 0 PWL({logic_pwl(cfg0, 1)})
 vcfg1 CFG1S 0 PWL({logic_pwl(cfg1, 0)})
 vhold HOLDS 0 PWL({logic_pwl(hold, 0)})
@@ -119,8 +130,12 @@ rtout TOUT 0 1meg
 
 .control
 set num_threads=1
+op
+let vb_start = v(xdut.vb)
+alterparam vcmfb_start = $&vb_start
+reset
 save v(OUTP) v(OUTN) v(TOUT) v(VCMO0)
-tran 2n 24300n
+tran 2n {starts[-1] + length + 55}n
 let voc = (v(OUTP) + v(OUTN))/2
 
 * each reading at the end of its window, beside the output it should show

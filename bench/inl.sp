@@ -24,6 +24,10 @@ vhold HOLDS 0 0
 
 .control
 set num_threads=1
+op
+let vb_start = v(xdut.vb)
+alterparam vcmfb_start = $&vb_start
+reset
 save v(OUTP) v(OUTN)
 tran 1n 8.5u
 let vod = v(OUTP) - v(OUTN)

@@ -17,7 +17,7 @@ xs VDD 0 VCMO VREF INP INN OUTP OUTN XP XN XP XN VCMFB VCMFB P1 P1B P2 P2B stage
 * noiseless DC paths for the floating nodes, filtered by 1 F
 ep EP 0 OUTP 0 1
 en EN 0 OUTN 0 1
-ef EF 0 VOL = 'v(xs.xcm.vb) + (v(OUTP) + v(OUTN))/2 - v(VCMO)'
+ef EF 0 VOL = 'v(xs.vb) + (v(OUTP) + v(OUTN))/2 - v(VCMO)'
 rp EP EPF 1meg noisy=0
 rn EN ENF 1meg noisy=0
 rf EF EFF 1meg noisy=0
@@ -30,8 +30,8 @@ rfg EFF VCMFB 100meg noisy=0
 
 * charge on each OTA input node over Cf, noiseless: (Cs (X - B) + Cf (X - F) + Cp X) / Cf,
 * with Cs 2 pF, Cf 1 pF and the 0.35 pF input-node budget for Cp
-eqp QP 0 VOL = '2*(v(XP) - v(xs.xsmp.bp)) + (v(XP) - v(xs.xsmp.fp)) + 0.35*v(XP)'
-eqn QN 0 VOL = '2*(v(XN) - v(xs.xsmp.bn)) + (v(XN) - v(xs.xsmp.fn)) + 0.35*v(XN)'
+eqp QP 0 VOL = '2*(v(XP) - v(xs.bp)) + (v(XP) - v(xs.fp)) + 0.35*v(XP)'
+eqn QN 0 VOL = '2*(v(XN) - v(xs.bn)) + (v(XN) - v(xs.fn)) + 0.35*v(XN)'
 .ends
 
 vlo LO 0 0

@@ -14,6 +14,10 @@ vhold HOLDS 0 0
 
 .control
 set num_threads=1
+op
+let vb_start = v(xdut.vb)
+alterparam vcmfb_start = $&vb_start
+reset
 save v(OUTP) v(OUTN)
 tran 1n 500n
 let vod = v(OUTP) - v(OUTN)

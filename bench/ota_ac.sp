@@ -22,7 +22,7 @@ vacp XP XPD dc 0 ac 0.5
 vacn XN XND dc 0 ac 0.5 180
 ep EP 0 VOL = 'v(OUTP) - target/2'
 en EN 0 VOL = 'v(OUTN) + target/2'
-ef EF 0 VOL = 'v(xs.xcm.vb) + (v(OUTP) + v(OUTN))/2 - v(VCMO)'
+ef EF 0 VOL = 'v(xs.vb) + (v(OUTP) + v(OUTN))/2 - v(VCMO)'
 rp EP XPD 1meg noisy=0
 rn EN XND 1meg noisy=0
 rf EF EFF 1meg noisy=0

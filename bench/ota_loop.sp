@@ -26,7 +26,7 @@ iinjn 0 XNO dc 0 ac 0
 * DC paths for the floating nodes, filtered by 1 F so they drop out of the AC analysis
 ep EP 0 OUTP 0 1
 en EN 0 OUTN 0 1
-ef EF 0 VOL = 'v(xs.xcm.vb) + (v(OUTP) + v(OUTN))/2 - v(VCMO)'
+ef EF 0 VOL = 'v(xs.vb) + (v(OUTP) + v(OUTN))/2 - v(VCMO)'
 rp EP EPF 1meg noisy=0
 rn EN ENF 1meg noisy=0
 rf EF EFF 1meg noisy=0

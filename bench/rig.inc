@@ -28,7 +28,9 @@ xdut VDD 0 DVDD INP INN VCMO VREF OUTP OUTN TOUT PHI1 PHI2 CFG0 CFG1 TSEL0 TSEL1
 xsarp OUTP 0 cap_cmim w=36.5u l=36.5u
 xsarn OUTN 0 cap_cmim w=36.5u l=36.5u
 
-* The operating point is solved with the CMFB capacitors at their steady charge. This servo
-* holds OUTP/OUTN - VCMFB at VCMO - VB while the operating point is found, and is zero from 1 ps on.
-ven EN 0 PWL(0 1 1p 0)
-binit 0 xdut.vcmfb I = 1u*v(EN)*((v(OUTP)+v(OUTN))/2 - v(xdut.vcmfb) - v(VCMO) + v(xdut.xcm.vb))
+* The operating point holds the outputs at VCMO and the top-source gate VCMFB at vcmfb_start,
+* which each deck sets to the solved VB before its transient: the CMFB capacitors then start
+* with their steady charge. VCMFB floats at DC, and the common-mode gain at DC is so high that
+* the outputs would otherwise sit at a rail. Both are free from the first time step on.
+.param vcmfb_start = {vdd - 1.05}
+.ic v(xdut.vcmfb) = {vcmfb_start} v(OUTP) = 1.2 v(OUTN) = 1.2

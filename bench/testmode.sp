@@ -8,17 +8,17 @@ vinn INN0 0 1.2
 vphi1 PHI1S 0 PULSE({dvdd} 0 240n 1n 1n 254n 500n)
 vphi2 PHI2S 0 PULSE(0 {dvdd} 245n 1n 1n 244n 500n)
 
-* inputs shorted, then the positive and the negative reference step; in each, eight cycles of
-* operation, then HOLD with OUTP and OUTN on the test pin for four cycles each; every change
-* is made at a PHI2 rising edge, as the sequencer does
-vcfg0 CFG0S 0 PWL(0 {dvdd} 8245n {dvdd} 8246n 0 16245n 0 16246n {dvdd})
-vcfg1 CFG1S 0 PWL(0 0 8245n 0 8246n {dvdd})
-vhold HOLDS 0 PWL(0 0 4245n 0 4246n {dvdd} 8245n {dvdd} 8246n 0 12245n 0 12246n {dvdd}
-+ 16245n {dvdd} 16246n 0 20245n 0 20246n {dvdd} 24245n {dvdd} 24246n 0)
-vtsel0 TSEL0S 0 PWL(0 0 4245n 0 4246n {dvdd} 6245n {dvdd} 6246n 0 12245n 0 12246n {dvdd}
-+ 14245n {dvdd} 14246n 0 20245n 0 20246n {dvdd} 22245n {dvdd} 22246n 0)
-vtsel1 TSEL1S 0 PWL(0 0 6245n 0 6246n {dvdd} 8245n {dvdd} 8246n 0 14245n 0 14246n {dvdd}
-+ 16245n {dvdd} 16246n 0 22245n 0 22246n {dvdd} 24245n {dvdd} 24246n 0)
+* inputs shorted, then the positive and the negative reference step; in each, 2 cycles of
+* operation, then HOLD with OUTP and OUTN on the test pin for 4 cycles each; every
+* change is made at a PHI2 rising edge, as the sequencer does
+vcfg0 CFG0S 0 PWL(0 {dvdd} 5245n {dvdd} 5246n 0 10245n 0 10246n {dvdd})
+vcfg1 CFG1S 0 PWL(0 0 5245n 0 5246n {dvdd})
+vhold HOLDS 0 PWL(0 0 1245n 0 1246n {dvdd} 5245n {dvdd} 5246n 0 6245n 0 6246n {dvdd} 10245n {dvdd}
++ 10246n 0 11245n 0 11246n {dvdd} 15245n {dvdd} 15246n 0)
+vtsel0 TSEL0S 0 PWL(0 0 1245n 0 1246n {dvdd} 3245n {dvdd} 3246n 0 6245n 0 6246n {dvdd} 8245n {dvdd}
++ 8246n 0 11245n 0 11246n {dvdd} 13245n {dvdd} 13246n 0)
+vtsel1 TSEL1S 0 PWL(0 0 3245n 0 3246n {dvdd} 5245n {dvdd} 5246n 0 8245n 0 8246n {dvdd} 10245n {dvdd}
++ 10246n 0 13245n 0 13246n {dvdd} 15245n {dvdd} 15246n 0)
 
 * tester load
 ctout TOUT 0 20p
@@ -26,29 +26,33 @@ rtout TOUT 0 1meg
 
 .control
 set num_threads=1
+op
+let vb_start = v(xdut.vb)
+alterparam vcmfb_start = $&vb_start
+reset
 save v(OUTP) v(OUTN) v(TOUT) v(VCMO0)
-tran 2n 24300n
+tran 2n 15300n
 let voc = (v(OUTP) + v(OUTN))/2
 
 * each reading at the end of its window, beside the output it should show
-meas tran tout_p0 find v(TOUT) at=6240n
-meas tran out_p0 find v(OUTP) at=6240n
-meas tran voc_p0 find voc at=6240n
-meas tran tout_n0 find v(TOUT) at=8240n
-meas tran out_n0 find v(OUTN) at=8240n
-meas tran voc_n0 find voc at=8240n
-meas tran tout_p1 find v(TOUT) at=14240n
-meas tran out_p1 find v(OUTP) at=14240n
-meas tran voc_p1 find voc at=14240n
-meas tran tout_n1 find v(TOUT) at=16240n
-meas tran out_n1 find v(OUTN) at=16240n
-meas tran voc_n1 find voc at=16240n
-meas tran tout_p2 find v(TOUT) at=22240n
-meas tran out_p2 find v(OUTP) at=22240n
-meas tran voc_p2 find voc at=22240n
-meas tran tout_n2 find v(TOUT) at=24240n
-meas tran out_n2 find v(OUTN) at=24240n
-meas tran voc_n2 find voc at=24240n
+meas tran tout_p0 find v(TOUT) at=3240n
+meas tran out_p0 find v(OUTP) at=3240n
+meas tran voc_p0 find voc at=3240n
+meas tran tout_n0 find v(TOUT) at=5240n
+meas tran out_n0 find v(OUTN) at=5240n
+meas tran voc_n0 find voc at=5240n
+meas tran tout_p1 find v(TOUT) at=8240n
+meas tran out_p1 find v(OUTP) at=8240n
+meas tran voc_p1 find voc at=8240n
+meas tran tout_n1 find v(TOUT) at=10240n
+meas tran out_n1 find v(OUTN) at=10240n
+meas tran voc_n1 find voc at=10240n
+meas tran tout_p2 find v(TOUT) at=13240n
+meas tran out_p2 find v(OUTP) at=13240n
+meas tran voc_p2 find voc at=13240n
+meas tran tout_n2 find v(TOUT) at=15240n
+meas tran out_n2 find v(OUTN) at=15240n
+meas tran voc_n2 find voc at=15240n
 
 * common mode from the two readings with inputs shorted, against the internal one
 let cm_error_mv = 1e3*((tout_p0 + tout_n0)/2 - (voc_p0 + voc_n0)/2)

@@ -14,12 +14,18 @@ XCTL VDD VSS PHI1H PHI2H CFG0H CFG1H TSEL0H TSEL1H HOLDH P1E P1EB P2 P2B
 
 XBIAS VDD VSS VBT VK1 VK2 VBN bias
 
-XSMP VDD VSS INP INN VREF VCMO XP XN OUTP OUTN P1E P1EB P2 P2B
+XSMP VDD VSS INP INN VREF VCMO XP XN OUTP OUTN BP BN FP FN P1E P1EB P2 P2B
 + SIP SIPB SCP SCPB SRP SRPB SIN SINB SCN SCNB SRN SRNB sampler
 
 XOTA VDD VSS XP XN OUTP OUTN VCMFB VBT VK1 VK2 VBN ota
 
-XCM VDD VSS OUTP OUTN VCMO VCMFB VBT VK1 VK2 VBN P1E P1EB P2 P2B cmfb
+XCM VDD VSS OUTP OUTN VCMO VCMFB VB VBT VK1 VK2 VBN P1E P1EB P2 P2B cmfb
 
 XMUX VDD VSS OUTP OUTN TOUT SP SPB SN SNB testmux
+
+* wiring between the drawn cells
+XCOP OUTP VSS cparasitic c=30f
+XCON OUTN VSS cparasitic c=30f
+XCV VCMFB VSS cparasitic c=10f
+XCB VB VSS cparasitic c=10f
 .ends

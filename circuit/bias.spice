@@ -7,20 +7,20 @@ xgm2 VBN VBT degen VDD sg13_hv_pmos w=10u l=1u $ gm device unit
 xgm3 VBN VBT degen VDD sg13_hv_pmos w=10u l=1u $ gm device unit
 xgm4 VBN VBT degen VDD sg13_hv_pmos w=10u l=1u $ gm device unit
 xres VDD degen VSS rppd w=1u l=39.5u b=0 $ about 10.2 kohm, trimmed for 10.0 uA in a tail unit at 1.1 V
-xcore_cas VBT VK2 core_foot VSS sg13_hv_nmos w=11.4u l=1u $ ota cascode density, 96u at 84 uA
-xcore_sink core_foot VBN VSS VSS sg13_hv_nmos w=18.75u l=3u $ same as the sink replica
-xbn_cas VBN VK2 bn_foot VSS sg13_hv_nmos w=11.4u l=1u $ ota cascode density, 96u at 84 uA
-xbn_sink bn_foot VBN VSS VSS sg13_hv_nmos w=18.75u l=3u $ 280u sink at 144 uA scaled to 10 uA, trimmed for narrow-width vth
+xcore_cas VBT VK2 core_foot VSS sg13_hv_nmos w=19u l=1u $ ota cascode density, 160u at 84 uA
+xcore_sink core_foot VBN VSS VSS sg13_hv_nmos w=26.7u l=4u $ same as the sink replica
+xbn_cas VBN VK2 bn_foot VSS sg13_hv_nmos w=19u l=1u $ ota cascode density, 160u at 84 uA
+xbn_sink bn_foot VBN VSS VSS sg13_hv_nmos w=26.7u l=4u $ 280u sink at 144 uA scaled to 10 uA, trimmed for narrow-width vth
 
 * nmos cascode gate
 xk2_src VK2 VBT VDD VDD sg13_hv_pmos w=10u l=1u $ tail unit, 10 uA
-xk2_cas VK2 VK2 k2_mid VSS sg13_hv_nmos w=11.4u l=1u $ ota cascode density, cancels the cascode vgs
+xk2_cas VK2 VK2 k2_mid VSS sg13_hv_nmos w=19u l=1u $ ota cascode density, cancels the cascode vgs
 xk2_tri k2_mid VK2 VSS VSS sg13_hv_nmos w=3.2u l=3u $ triode, sets sink vds about 60 mV above vdsat at tt
 
 * pmos cascode gate
-xk1_cas VK1 VK2 k1_foot VSS sg13_hv_nmos w=11.4u l=1u $ ota cascode density
-xk1_sink k1_foot VBN VSS VSS sg13_hv_nmos w=18.75u l=3u $ same as the sink replica, 10 uA
-xk1_pcas VK1 VK1 k1_mid VDD sg13_hv_pmos w=6.67u l=0.5u $ pmos cascode density, 56u at 84 uA
+xk1_cas VK1 VK2 k1_foot VSS sg13_hv_nmos w=19u l=1u $ ota cascode density
+xk1_sink k1_foot VBN VSS VSS sg13_hv_nmos w=26.7u l=4u $ same as the sink replica, 10 uA
+xk1_pcas VK1 VK1 k1_mid VDD sg13_hv_pmos w=9.5u l=0.5u $ pmos cascode density, 80u at 84 uA
 xk1_tri k1_mid VK1 VDD VDD sg13_hv_pmos w=1.8u l=1u $ triode, sets top source vsd about 0.1 V above vdsat
 
 * start-up

@@ -1,11 +1,13 @@
-.subckt cmfb VDD VSS OUTP OUTN VCMO VCMFB VBT VK1 VK2 VBN P1 P1B P2 P2B
+.subckt cmfb VDD VSS OUTP OUTN VCMO VCMFB VB VBT VK1 VK2 VBN P1 P1B P2 P2B
 
-* divider capacitors, precharged to VCMO and VB in phase 1
-XCP HP X cap_cmim w=11.5u l=11.5u ; 0.2 pF, five times the kick of the VCMFB switch
-XCN HN X cap_cmim w=11.5u l=11.5u
+* divider capacitors, precharged to VCMO and VB in phase 1; two units each
+XCP1 HP X cap_cmim w=8.15u l=8.15u ; 0.2 pF a side, five times the kick of the VCMFB switch
+XCP2 HP X cap_cmim w=8.15u l=8.15u
+XCN1 HN X cap_cmim w=8.15u l=8.15u
+XCN2 HN X cap_cmim w=8.15u l=8.15u
 
 * tracking capacitors, ratio C'/C = 0.5 for a third of the error left each cycle
-XCTP OUTP VCMFB cap_cmim w=8.15u l=8.15u ; 0.1 pF
+XCTP OUTP VCMFB cap_cmim w=8.15u l=8.15u ; 0.1 pF, one unit
 XCTN OUTN VCMFB cap_cmim w=8.15u l=8.15u
 
 * phase 1 precharge
@@ -27,13 +29,9 @@ XS6P X P2B VCMFB VDD sg13_hv_pmos w=0.5u l=0.45u
 * VB replica of one OTA half at one sixth of its current
 XR0 RT VBT VDD VDD sg13_hv_pmos w=10u l=1u ng=1 ; 10 uA, tail share of one input device
 XR1 RF VCMO RT VDD sg13_hv_pmos w=40u l=0.5u ng=4 ; input device at VCMO, pair density
-XR9 RF VBN VSS VSS sg13_hv_nmos w=46.7u l=3u ng=2 ; 24 uA, sink density, 140 um2 for VB sigma
-XR7 VB VK2 RF VSS sg13_hv_nmos w=16u l=1u ng=2 ; nmos cascode at OTA density
-XR5 VB VK1 RT3 VDD sg13_hv_pmos w=9.33u l=0.5u ng=1 ; pmos cascode at OTA density
-XR3 RT3 VB VDD VDD sg13_hv_pmos w=11.67u l=1u ng=1 ; diode top source gives VB, 12 um2
+XR9 RF VBN VSS VSS sg13_hv_nmos w=64u l=4u ng=4 ; 24 uA, sink density, 256 um2 for VB sigma
+XR7 VB VK2 RF VSS sg13_hv_nmos w=26.7u l=1u ng=3 ; nmos cascode at OTA density
+XR5 VB VK1 RT3 VDD sg13_hv_pmos w=13.3u l=0.5u ng=2 ; pmos cascode at OTA density
+XR3 RT3 VB VDD VDD sg13_hv_pmos w=26.7u l=2u ng=3 ; diode top source gives VB, 53 um2
 
-* wiring
-XCX X VSS cparasitic c=5f
-XCV VCMFB VSS cparasitic c=10f
-XCB VB VSS cparasitic c=10f
 .ends

@@ -1,4 +1,4 @@
-.subckt sampler VDD VSS INP INN VREF VCMO XP XN OUTP OUTN P1E P1EB P2 P2B
+.subckt sampler VDD VSS INP INN VREF VCMO XP XN OUTP OUTN BP BN FP FN P1E P1EB P2 P2B
 + SIP SIPB SCP SCPB SRP SRPB SIN SINB SCN SCNB SRN SRNB
 
 * sampling capacitors, four 0.5 pF units a side, top plate on the OTA input

@@ -113,3 +113,64 @@ of the plan and its verification; they are kept here with the same columns.
      - The settle bench holds each measured phase 2 for 1.245 us and takes the final value
        there, after checking that it has stopped moving.
      - settle
+
+The landed first cut was read and run again, with further cases at crossings of the ranges,
+and the remaining plan was reviewed once more. Cases R10 to R15 came from that review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 8 25 17
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R10
+     - With one output at 1.8 V and the other at 0.6 V the open-loop gain was 65.6 dB at ss_hot
+       and 63.8 dB at ff, 2.7 V, 125 C, where the PMOS top source and cascode run out of
+       headroom.
+     - high
+     - PMOS top source plus cascode overdrive of at most 0.44 V at tt (0.39 V now), wider NMOS
+       cascodes, and at least 66 dB over the whole swing at every corner.
+     - own rows gain_swing_high and gain_swing_low on ota_ac at every corner; ota_ac and inl
+       at ff_hot_low in make crossings
+   * - R11
+     - offset_mismatch read 7.21 mV of 8 from 40 seeds, about 1.7 mV rms more than the budget
+       explains, and the extracted netlist deals new draws to the same seeds.
+     - high
+     - Contributors found with mismatch on one block or device group at a time: the length
+       draw of each pair and top-source instance. Eight pair units a side, top sources at
+       2 um and sinks at 4 um in four units a side; a 300-seed mean plus 3 sigma of at most
+       6 mV.
+     - make mismatch and make mismatch-block (300 seeds, recorded in the README);
+       offset_mismatch on the extracted cells
+   * - R12
+     - A behavioural current source on VCMFB made the converged start, and benches probed the
+       inner net VB of cmfb, so a bench under a layout fault would crash rather than fail.
+     - medium
+     - The rig starts from simulator initial conditions on VCMFB and the outputs. VB is a
+       port of cmfb and the sampler's plates are ports of the sampler, and every bench probes
+       ports only.
+     - the layout fault, run with signoff run signoff/core.toml --only faults; every bench on
+       the extracted cells
+   * - R13
+     - CI took 18.5 minutes and about 7,200 CPU seconds here before extraction, the model and
+       the flow, with a test-mode run of 480 s a corner.
+     - medium
+     - The test mode runs two settling cycles, the configurations run side by side, and no
+       single run takes more than about 8 minutes.
+     - CI time in the README
+   * - R14
+     - The planned model had no CFG selection, HOLD, multiplexer or test pin, so the
+       sequencer's bench could check only the sequencer's own states.
+     - medium
+     - The model holds the test path, and the sequencer's bench compares every test-pin
+       reading at the end of its production window.
+     - not built yet (sequencer_bench, sequencer_checks, listed as pending)
+   * - R15
+     - The noise was 284.8 of 300 uV at ff_hot, and wiring on XP and XN eats the margin first.
+     - low
+     - The input-node parasitic stays within its 0.35 pF budget in the drawn cells, and the
+       phase-1 and phase-2 parts are printed.
+     - noise on the extracted cells, with vn_phase1_uv and vn_phase2_uv in the README

@@ -71,3 +71,31 @@ Runt on a selection switch at ss_hot
    The busy detectors of the non-overlap switched at VDD/2 and did not watch the delayed
    phase 1. They now include it and switch near the NMOS threshold, and the largest level
    that any phase-1 signal and P2 reach together is 1.8 mV over a sweep of HOLD edges.
+
+Open-loop gain at the swing ends, fast and hot at low supply
+   ota_ac gave 65.6 dB at ss_hot and 63.8 dB at ff, 2.7 V, 125 C with one output at 1.8 V and
+   the other at 0.6 V. At that crossing the PMOS cascode kept a gm/gds of 38 and the NMOS
+   cascode one of 17, because the 70/1 um top sources and 56/0.5 um cascodes needed 0.45 V of
+   overdrive at tt and the 96/1 um NMOS cascodes 0.13 V. The top sources are now four units a
+   side of 40/2 um, the PMOS cascodes 80/0.5 um and the NMOS cascodes 160/1 um, with the
+   cascode replicas of the bias and the VB branch scaled to match. The PMOS stack needs
+   0.39 V of overdrive at tt, and the gain at the swing ends is 69.6 dB at that crossing.
+
+Offset above its budget
+   offset_mismatch read 7.21 mV from 40 seeds, against an OTA sigma of 0.95 mV in the budget.
+   With mismatch on one group of OTA devices at a time (40 seeds of a DC-feedback OTA bench at
+   tt), the input pair gave 1.06 mV, the top sources 0.64 mV and the sinks 0.37 mV. The pair's
+   share was nearly twice its threshold area term, because the kit draws a 3 nm length error
+   for each instance, which is 0.6% of a 0.5 um gate and is averaged over only four units a
+   side. The top sources had the same problem at 1 um. The pair is now eight units a side of
+   the same total size (0.79 mV), and the top sources four units a side at 2 um (0.26 mV).
+   The sinks were then the largest term that area could still reduce, so they are four units
+   a side of 96/4 um (0.40 mV). The OTA sigma is 0.95 mV from the same 40 seeds.
+
+Converged start without an element inside the stage
+   A simulator initial condition on VCMFB alone left both outputs at 3.27 V in the operating
+   point, so the first stage_cm sample read 0.6 V. VCMFB floats at DC, and the common-mode
+   gain of the OTA at DC is so high that a VB replica error of a millivolt rails the outputs.
+   The rig now also starts the outputs at VCMO, with VCMFB at the VB of an operating point
+   solved just before, so the CMFB capacitors start with their steady charge. The first
+   sample then read 7.0 mV and the second 3.6 mV at tt, converging by one third a cycle.
