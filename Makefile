@@ -3,6 +3,8 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CELLS := ota cmfb
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 BLOCK ?= ota
 CROSSINGS := ss_cold_high ff_hot_low ss_passive_fast ff_passive_slow

@@ -149,9 +149,9 @@ and the remaining plan was reviewed once more. Cases R10 to R15 came from that r
      - A behavioural current source on VCMFB made the converged start, and benches probed the
        inner net VB of cmfb, so a bench under a layout fault would crash rather than fail.
      - medium
-     - The rig starts from simulator initial conditions on VCMFB and the outputs. VB is a
-       port of cmfb and the sampler's plates are ports of the sampler, and every bench probes
-       ports only.
+     - The rig starts from a simulator initial condition on VCMFB and holds the output common
+       mode with a servo on the output ports during the operating point only. VB is a port of
+       cmfb, the sampler's plates are ports of the sampler, and every bench probes ports only.
      - the layout fault, run with signoff run signoff/core.toml --only faults; every bench on
        the extracted cells
    * - R13

@@ -96,6 +96,21 @@ Converged start without an element inside the stage
    A simulator initial condition on VCMFB alone left both outputs at 3.27 V in the operating
    point, so the first stage_cm sample read 0.6 V. VCMFB floats at DC, and the common-mode
    gain of the OTA at DC is so high that a VB replica error of a millivolt rails the outputs.
-   The rig now also starts the outputs at VCMO, with VCMFB at the VB of an operating point
-   solved just before, so the CMFB capacitors start with their steady charge. The first
-   sample then read 7.0 mV and the second 3.6 mV at tt, converging by one third a cycle.
+   Initial conditions on VCMFB and OUTP together gave the right start, but lost the operating
+   point of 2 of the 88 mismatch runs of the first full sign-off run on the extracted cells
+   (stage_cm samples 25 and 35), and of 1 of 300 runs on the schematic. Other solvers, node
+   shunts and transient operating-point settings each mended some of these runs and lost
+   others. The rig now keeps the initial condition on VCMFB, set to the VB of an operating
+   point solved just before, and holds the output common mode at VCMO with a servo on the
+   output ports that is released at the first time step. All 24 runs that had failed then
+   converged.
+
+Output common mode moved by the node shunt
+   With the extracted OTA, stage_cm at tt read 8.35 mV where the schematic read 1.87 mV.
+   Neither the extracted capacitances nor the junction areas moved it. Splitting the schematic
+   top sources into one instance a finger did (1.87, 4.08 and 8.52 mV for one, two and four
+   instances a unit), and doubling C and C' halved it, so a fixed charge was lost from the
+   floating VCMFB node by every instance. The 10 Gohm shunt that the rig puts on every node
+   also sits on the inner gate node of each device and leaked 0.24 nA there. With 1 Tohm the
+   extracted stage read -0.76 mV, but 20 of 328 runs then lost their operating point. With
+   300 Gohm all 20 converged, and the shunt moves the common mode by about 0.3 mV.
