@@ -10,7 +10,7 @@ xres VDD degen VSS rppd w=1u l=39.5u b=0 $ about 10.2 kohm, trimmed for 10.0 uA 
 xcore_cas VBT VK2 core_foot VSS sg13_hv_nmos w=19u l=1u $ ota cascode density, 160u at 84 uA
 xcore_sink core_foot VBN VSS VSS sg13_hv_nmos w=26.7u l=4u $ same as the sink replica
 xbn_cas VBN VK2 bn_foot VSS sg13_hv_nmos w=19u l=1u $ ota cascode density, 160u at 84 uA
-xbn_sink bn_foot VBN VSS VSS sg13_hv_nmos w=26.7u l=4u $ 280u sink at 144 uA scaled to 10 uA, trimmed for narrow-width vth
+xbn_sink bn_foot VBN VSS VSS sg13_hv_nmos w=26.7u l=4u $ 384u sink at 144 uA scaled to 10 uA
 
 * nmos cascode gate
 xk2_src VK2 VBT VDD VDD sg13_hv_pmos w=10u l=1u $ tail unit, 10 uA

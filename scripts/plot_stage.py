@@ -45,7 +45,7 @@ def draw(wave, output):
     bottom.set_xlabel("time (us)")
     bottom.grid(lw=0.3)
 
-    figure.suptitle("Stage transient at tt, schematic, 3.3 V, 27 C", fontsize=9)
+    figure.suptitle("Stage transient at tt, extracted OTA and CMFB, 3.3 V, 27 C", fontsize=9)
     figure.tight_layout()
     figure.savefig(output)
 
