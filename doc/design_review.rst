@@ -95,9 +95,10 @@ of the plan and its verification; they are kept here with the same columns.
      - No bench runs the whole stage with the extracted core, so wiring on the input and
        folding nodes could slow settling unseen.
      - medium
-     - The top cell instances the drawn core in place of ota and cmfb once it exists, and a
-       configuration of kind analog runs the whole-stage rows on it.
-     - not built yet; listed as pending
+     - ota and cmfb carry their layouts in signoff/anafold.toml, so every whole-stage row runs
+       with the extracted core, and signoff/core.toml, of kind analog, holds the drawn cells'
+       DRC, LVS and open-loop gain.
+     - every whole-stage row of signoff/anafold.toml; signoff/core.toml
    * - D4
      - The test-mode figure can pass with swapped CFG or TSEL decoding, because DONE comes
        from a counter.

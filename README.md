@@ -114,8 +114,9 @@ both cells.
 ![CMFB layout](doc/cmfb_layout.png)
 
 The extracted OTA puts about 38 fF of wiring on each of XP and XN, of which about 10 fF is the
-pair's gate area that Magic's rules for this kit count once more as wiring. The sampler side
-keeps its estimated 40 fF, so the input node stays within its 0.35 pF budget.
+pair's gate area that Magic's rules for this kit count once more as wiring. With about 272 fF
+of pair gate capacitance at tt and the sampler's estimated 40 fF, the input node comes to
+about 0.35 pF, its budget.
 
 The rows model_agreement, thd, sequencer_bench, sequencer_checks, sequencer_reset and the
 three flow rows have no bench yet. They, test_mode and the parts not yet built are listed in
@@ -234,11 +235,14 @@ startup benches into figures, and tests/ holds the tests of every script.
 
 `make signoff` of commit 42a2f2b took 11 min 50 s of wall time and 5,200 CPU seconds on this
 8-core machine, with both configurations side by side (signoff/core.toml finished within
-2 minutes). Before the rest was added, one whole-stage clock cycle (the
-offset bench at tt, with its two operating points) took 11.9 s on the schematic and 21.0 s
-with the extracted OTA, on a machine busy with other runs. The extracted OTA keeps one device
-for each finger, 224 in place of 37. The longest single run was testmode at ss_cold, 226 s.
-The 300-seed and crossing targets are not part of CI. The heaviest benches of that run were
+2 minutes). A whole `.ci/run` of commit 2ea5908 in a fresh clone, with an empty HOME and the
+shared folder beside it, then took 11 min 2 s and 4,774 CPU seconds on the same machine, with
+the same figures to the last printed digit. Before the rest was added, one whole-stage clock
+cycle (the offset bench at tt, with its two operating points) took 11.9 s on the schematic
+and 21.0 s with the extracted OTA, on a machine busy with other runs. The extracted OTA keeps
+one device for each finger, 224 in place of 37. The longest single run was testmode at
+ss_cold, 226 s. The 300-seed and crossing targets are not part of CI. The heaviest benches of
+the run of commit 42a2f2b were
 
 | Bench | Runs | Seconds |
 |---|---|---|
