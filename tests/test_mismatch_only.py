@@ -1,18 +1,18 @@
-import importlib.util
 import re
+import sys
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "mismatch_only"
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import mismatch_only  # noqa: E402
 
 
 def load_script():
-    spec = importlib.util.spec_from_file_location("mismatch_only", ROOT / "scripts" / "mismatch_only.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return mismatch_only
 
 
 def switched_off(text):
