@@ -67,13 +67,14 @@ def test_case(tmp_path, check, case):
     assert case.get("says", "") in result.stderr
 
 
-def test_figures_of_several_files(tmp_path):
+@pytest.mark.parametrize("far_first", [False, True])
+def test_figures_of_several_files(tmp_path, far_first):
     near = {"1/0": [[0, 0, 2, 2], [19, 0, 21, 2]], "14/0": [[19, 0, 21, 2]],
             "8/0": [[0, 10, 0.31, 15], [0.52, 10, 0.72, 15]]}
     far = {"1/0": [[0, 0, 2, 2], [21, 0, 23, 2]], "14/0": [[21, 0, 23, 2]],
            "10/0": [[0, 10, 0.40, 15], [0.63, 10, 0.83, 15]]}
-    result, figures = run(build({"ota": near}, tmp_path / "ota.gds"),
-                          build({"cmfb": far}, tmp_path / "cmfb.gds"))
+    paths = [build({"ota": near}, tmp_path / "ota.gds"), build({"cmfb": far}, tmp_path / "cmfb.gds")]
+    result, figures = run(*(paths[::-1] if far_first else paths))
 
     assert result.returncode == 0, result.stderr
     assert figures["ota_tie_distance_um"] == pytest.approx(19, abs=TOLERANCE)
