@@ -67,8 +67,8 @@ let iref_live = i(v.xload_fast.vmirror)
 let vdd_final = v(vdd_fast)
 let iref_live_ua = 1e6 * iref_live
 print iref_live_ua
-* a core that did not start would copy its leakage only
-if iref_live > 1e-6
+* a core that did not start copies only leakage, far below the 7 uA of ss_cold
+if iref_live > 2e-6
   echo "iref_live = $&iref_live" > startup_live.txt
   echo "vdd_final = $&vdd_final" >> startup_live.txt
 else
