@@ -132,7 +132,7 @@ and the remaining plan was reviewed once more. Cases R10 to R15 came from that r
        and 63.8 dB at ff, 2.7 V, 125 C, where the PMOS top source and cascode run out of
        headroom.
      - high
-     - PMOS top source plus cascode overdrive of at most 0.44 V at tt (0.39 V now), wider NMOS
+     - PMOS top source plus cascode overdrive of at most 0.44 V at tt (0.39 V on the schematic now), wider NMOS
        cascodes, and at least 66 dB over the whole swing at every corner.
      - own rows gain_swing_high and gain_swing_low on ota_ac at every corner; ota_ac and inl
        at ff_hot_low in make crossings

@@ -73,18 +73,21 @@ Runt on a selection switch at ss_hot
    that any phase-1 signal and P2 reach together is 1.8 mV over a sweep of HOLD edges.
 
 Open-loop gain at the swing ends, fast and hot at low supply
-   ota_ac gave 65.6 dB at ss_hot and 63.8 dB at ff, 2.7 V, 125 C with one output at 1.8 V and
-   the other at 0.6 V. At that crossing the PMOS cascode kept a gm/gds of 38 and the NMOS
-   cascode one of 17, because the 70/1 um top sources and 56/0.5 um cascodes needed 0.45 V of
+   ota_ac on the schematic of the first cut gave 65.6 dB at ss_hot and 63.8 dB at ff, 2.7 V,
+   125 C with one output at 1.8 V and the other at 0.6 V. At that crossing the operating point
+   of the same netlist showed a gm/gds of 38 in the PMOS cascode and of 17 in the NMOS
+   cascode, because the 70/1 um top sources and 56/0.5 um cascodes needed 0.45 V of
    overdrive at tt and the 96/1 um NMOS cascodes 0.13 V. The top sources are now four units a
    side of 40/2 um, the PMOS cascodes 80/0.5 um and the NMOS cascodes 160/1 um, with the
-   cascode replicas of the bias and the VB branch scaled to match. The PMOS stack needs
-   0.39 V of overdrive at tt, and the gain at the swing ends is 69.6 dB at that crossing.
+   cascode replicas of the bias and the VB branch scaled to match. On the schematic the PMOS
+   stack needs 0.39 V of overdrive at tt, and ota_ac (signoff sim at ff_hot with vdd at 2.7 V)
+   gave 69.6 dB at the swing ends at that crossing; make crossings on commit 42a2f2b, with the
+   extracted core, gave 69.5 dB there.
 
 Offset above its budget
    offset_mismatch read 7.21 mV from 40 seeds, against an OTA sigma of 0.95 mV in the budget.
-   With mismatch on one group of OTA devices at a time (40 seeds of a DC-feedback OTA bench at
-   tt), the input pair gave 1.06 mV, the top sources 0.64 mV and the sinks 0.37 mV. The pair's
+   With mismatch on one group of OTA devices at a time (40 seeds at tt of a DC-feedback bench
+   of the schematic OTA, which is not kept in the project), the input pair gave 1.06 mV, the top sources 0.64 mV and the sinks 0.37 mV. The pair's
    share was nearly twice its threshold area term, because the kit draws a 3 nm length error
    for each instance, which is 0.6% of a 0.5 um gate and is averaged over only four units a
    side. The top sources had the same problem at 1 um. The pair is now eight units a side of
@@ -98,19 +101,24 @@ Converged start without an element inside the stage
    gain of the OTA at DC is so high that a VB replica error of a millivolt rails the outputs.
    Initial conditions on VCMFB and OUTP together gave the right start, but lost the operating
    point of 2 of the 88 mismatch runs of the first full sign-off run on the extracted cells
-   (stage_cm samples 25 and 35), and of 1 of 300 runs on the schematic. Other solvers, node
+   (stage_cm samples 25 and 35, with the 300 Gohm shunt below). A condition on OUTN as well
+   had lost 1 of 300 runs of make mismatch on the schematic. Other solvers, node
    shunts and transient operating-point settings each mended some of these runs and lost
    others. The rig now keeps the initial condition on VCMFB, set to the VB of an operating
    point solved just before, and holds the output common mode at VCMO with a servo on the
-   output ports that is released at the first time step. All 24 runs that had failed then
-   converged.
+   output ports that is released at the first time step. The 24 decks that had failed, run
+   again with it, all converged, and so did every run of the sign-off run of commit 42a2f2b,
+   of two clean-clone CI runs and of the 600 runs of make mismatch on the schematic.
 
 Output common mode moved by the node shunt
-   With the extracted OTA, stage_cm at tt read 8.35 mV where the schematic read 1.87 mV.
+   With the extracted OTA, stage_cm at tt (signoff sim, nominal devices) read 8.35 mV where
+   the schematic read 1.87 mV.
    Neither the extracted capacitances nor the junction areas moved it. Splitting the schematic
    top sources into one instance a finger did (1.87, 4.08 and 8.52 mV for one, two and four
    instances a unit), and doubling C and C' halved it, so a fixed charge was lost from the
    floating VCMFB node by every instance. The 10 Gohm shunt that the rig puts on every node
    also sits on the inner gate node of each device and leaked 0.24 nA there. With 1 Tohm the
-   extracted stage read -0.76 mV, but 20 of 328 runs then lost their operating point. With
-   300 Gohm all 20 converged, and the shunt moves the common mode by about 0.3 mV.
+   extracted stage read -0.76 mV, but 20 of 328 runs (stage_cm and offset, four corners and
+   40 seeds each) then lost their operating point. With 300 Gohm all 20 converged. The shunt
+   then leaks a thirtieth of the 10 Gohm current, so it should move the common mode by about
+   0.3 mV; this is an estimate, not a separate run.
