@@ -114,9 +114,9 @@ both cells.
 ![CMFB layout](doc/cmfb_layout.png)
 
 The extracted OTA puts about 38 fF of wiring on each of XP and XN, of which about 10 fF is the
-pair's gate area that Magic's rules for this kit count once more as wiring. With about 272 fF
-of pair gate capacitance at tt and the sampler's estimated 40 fF, the input node comes to
-about 0.35 pF, its budget.
+pair's gate area that Magic's rules for this kit count once more as wiring. With 272 fF of pair
+gate capacitance a side (34 fF a unit in the operating point of ota_ac at tt on the schematic)
+and the sampler's estimated 40 fF, the input node comes to about 0.35 pF, its budget.
 
 The rows model_agreement, thd, sequencer_bench, sequencer_checks, sequencer_reset and the
 three flow rows have no bench yet. They, test_mode and the parts not yet built are listed in
@@ -149,8 +149,8 @@ The figures below come from `make mismatch` on the schematic netlists of commit 
 | output common mode, sigma | 1.96 mV | |
 
 The first cut read 7.21 mV from 40 seeds. The contributors were found with mismatch on one
-group of OTA devices at a time (scripts/mismatch_only.py), with 40 seeds of a DC-feedback
-bench of the OTA that is not kept in the project. The table gives the OTA's input-referred
+group of OTA devices at a time (scripts/mismatch_only.py), with 40 seeds at tt of a
+DC-feedback bench of the schematic OTA that is not kept in the project. The table gives the OTA's input-referred
 sigma, which reaches the stage input about 1.7 times larger.
 
 | OTA devices with mismatch | First cut | This release |
