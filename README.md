@@ -162,8 +162,8 @@ sigma, which reaches the stage input about 1.7 times larger.
 | whole OTA | 1.42 mV | 0.95 mV |
 
 Mismatch in the sampler, the CMFB and the control block alone moved the stage offset by
-0.02 mV or less (40 seeds of the offset bench each, on the schematic of this release, run
-before the converged start of the rig was changed). `make mismatch-block BLOCK=cmfb` on the
+0.02 mV or less (40 seeds of the offset bench each, on the schematic with this release's sizes, run
+before the wire loads moved to the top level and the start of the rig changed). `make mismatch-block BLOCK=cmfb` on the
 same netlists (300 seeds, every run converged) puts nearly all of the common-mode spread in the
 CMFB, whose VB replica reaches the output one for one: sigma 1.88 mV of the 1.96 mV with
 every block, from -5.13 to 5.10 mV, while its share of the offset stays below 0.00001 mV. The extracted cells deal new draws to the
