@@ -241,8 +241,9 @@ startup benches into figures, and tests/ holds the tests of every script.
 8-core machine, with both configurations side by side (signoff/core.toml finished within
 2 minutes). A whole `.ci/run` of commit 2ea5908 in a fresh clone, with an empty HOME and the
 shared folder beside it, then took 11 min 2 s and 4,774 CPU seconds on the same machine, with
-the same figures to the last printed digit, and one of commit 6ce8cb2 took 10 min 10 s and
-4,380 CPU seconds, again with the same figures. Before the rest was added, one whole-stage clock
+the same figures to the last printed digit. Runs of commits 6ce8cb2 and ae8b808 took
+10 min 10 s (4,380 CPU seconds) and 10 min 39 s (4,607 CPU seconds), again with the same
+figures. Before the rest was added, one whole-stage clock
 cycle (the offset bench at tt, with its two operating points) took 11.9 s on the schematic
 and 21.0 s with the extracted OTA, on a machine busy with other runs. The extracted OTA keeps
 one device for each finger, 224 in place of 37. The longest single run was testmode at
