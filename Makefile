@@ -12,7 +12,7 @@ CROSSING_BENCHES := ota_ac ota_loop cm_loop startup control offset stage settle 
 comma := ,
 space := $(empty) $(empty)
 
-.PHONY: setup test layout signoff check plots mismatch mismatch-block crossings clean
+.PHONY: setup test layout cosim sequencer flow signoff check plots mismatch mismatch-block crossings clean
 
 setup: $(VENV)/.ready
 
@@ -32,8 +32,23 @@ build/layout/%.gds: layout/%.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
 	test -s $@
 
+# the sequencer as the testmode bench runs it in ngspice, with the short counts
+cosim: build/cosim/testmode_sequencer.vvp
+
+build/cosim/testmode_sequencer.vvp: bench/testmode_sequencer.sv rtl/anafold_seq.sv
+	mkdir -p build/cosim
+	iverilog -g2012 -o $@ $^
+
+sequencer:
+	sh bench/sequencer.sh
+
+# the routed sequencer, its slack and router violations, and doc/seq_layout.png
+flow: setup
+	bash flow/run_flow.sh
+	python3 scripts/plot_seq_layout.py build/flow/results/ihp-sg13g2/anafold_seq/base/6_final.gds doc/seq_layout.png
+
 # the configurations run side by side, each with its own log
-signoff: setup layout
+signoff: setup layout cosim
 	@mkdir -p build/logs
 	@for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
@@ -65,7 +80,7 @@ mismatch-block: setup
 	  --schematic --corner tt --samples 300 --out build/mismatch/$(BLOCK)/runs | tee build/mismatch-$(BLOCK).log
 
 # every bench once at the crossings of the supply, temperature and passive ranges, outside CI
-crossings: setup layout
+crossings: setup layout cosim
 	mkdir -p build/crossings
 	{ echo 'name = "crossings"'; cat signoff/anafold.toml bench/crossings.toml; } > build/crossings/crossings.toml
 	signoff sim build/crossings/crossings.toml $(CROSSING_BENCHES) --corner $(subst $(space),$(comma),$(CROSSINGS)) \

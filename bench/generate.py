@@ -1,4 +1,4 @@
-"""Types out the two decks whose input sources are long regular PWLs: inl.sp and testmode.sp."""
+"""Types out the two decks whose sources and measures follow a long regular schedule: inl.sp and testmode.sp."""
 
 import sys
 from pathlib import Path
@@ -10,6 +10,8 @@ LEVELS = [-0.6 + 0.075 * k for k in range(17)]
 SETTLE_CYCLES = 2
 READ_CYCLES = 4
 PERIOD = 500
+TEST_EDGE = 245
+PASS_MV = 40
 
 
 def wrap(points, width=90):
@@ -69,43 +71,24 @@ echo "vid vod" > inl.dat
 """
 
 
-def logic_pwl(events, initial):
-    level = "{dvdd}"
-    points = [f"0 {level if initial else '0'}"]
-    current = initial
-    for time, value in events:
-        if value == current:
-            continue
-        points.append(f"{time}n {level if current else '0'}")
-        points.append(f"{time + 1}n {level if value else '0'}")
-        current = value
-    return wrap(points, 80)
-
-
 def testmode_deck():
-    # each configuration starts at a PHI2 rising edge: SETTLE_CYCLES of operation, then HOLD
-    # with OUTP and then OUTN on the test pin for READ_CYCLES each
+    # the tester's schedule: TEST is synchronised on the first two PHI2 edges after it rises and
+    # the third sets the first configuration; each one then takes SETTLE_CYCLES plus twice
+    # READ_CYCLES, and every reading is taken 5 ns before its window ends
+    first = TEST_EDGE + 2 * PERIOD
     length = (SETTLE_CYCLES + 2 * READ_CYCLES) * PERIOD
-    starts = [245 + index * length for index in range(3)]
-    codes = [(0, 1), (1, 0), (1, 1)]
-    cfg0, cfg1, hold, tsel0, tsel1, reads = [], [], [], [], [], []
-    for index, start in enumerate(starts):
-        high, low = codes[index]
-        if index:
-            cfg0.append((start, low))
-            cfg1.append((start, high))
-        held = start + SETTLE_CYCLES * PERIOD
-        read = READ_CYCLES * PERIOD
-        hold += [(held, 1), (held + 2 * read, 0)]
-        tsel0 += [(held, 1), (held + read, 0)]
-        tsel1 += [(held + read, 1), (held + 2 * read, 0)]
-        reads += [(held + read - 5, "p", index), (held + 2 * read - 5, "n", index)]
+    ends = [first + 3 * length + 100, first + 3 * length + 300]
+    reads = []
+    for index in range(3):
+        held = first + index * length + SETTLE_CYCLES * PERIOD
+        reads += [(held + READ_CYCLES * PERIOD - 5, "p", index),
+                  (held + 2 * READ_CYCLES * PERIOD - 5, "n", index)]
     measures = "\n".join(
         f"meas tran tout_{side}{index} find v(TOUT) at={time}n\n"
         f"meas tran out_{side}{index} find v(OUT{side.upper()}) at={time}n\n"
         f"meas tran voc_{side}{index} find voc at={time}n"
         for time, side, index in reads)
-    return f"""anafold testmode: the three test configurations read on the test pin, driven by the testbench
+    return f"""anafold testmode: the sequencer runs the three test configurations, read on the test pin
 * typed out by bench/generate.py
 .include $ROOT/bench/rig.inc
 
@@ -114,15 +97,30 @@ vinn INN0 0 1.2
 
 vphi1 PHI1S 0 PULSE({{dvdd}} 0 240n 1n 1n 254n 500n)
 vphi2 PHI2S 0 PULSE(0 {{dvdd}} 245n 1n 1n 244n 500n)
+vrst RSTS 0 PWL(0 0 50n 0 51n {{dvdd}})
+vtest TESTS 0 PWL(0 0 100n 0 101n {{dvdd}})
 
-* inputs shorted, then the positive and the negative reference step; in each, {SETTLE_CYCLES} cycles of
-* operation, then HOLD with OUTP and OUTN on the test pin for {READ_CYCLES} cycles each; every
-* change is made at a PHI2 rising edge, as the sequencer does
-vcfg0 CFG0S 0 PWL({logic_pwl(cfg0, 1)})
-vcfg1 CFG1S 0 PWL({logic_pwl(cfg1, 0)})
-vhold HOLDS 0 PWL({logic_pwl(hold, 0)})
-vtsel0 TSEL0S 0 PWL({logic_pwl(tsel0, 0)})
-vtsel1 TSEL1S 0 PWL({logic_pwl(tsel1, 0)})
+* sequencer with SETTLE_CYCLES = {SETTLE_CYCLES} and READ_CYCLES = {READ_CYCLES}, in Icarus; its outputs
+* reach the stage at DVDD through the rig's source resistors
+* An Icarus simulation starts only once in an ngspice process and the rig's reset would start it
+* again, so the operating point that finds VB runs with the logic inputs tied low instead.
+.param sequencer = 0
+.model logic_in adc_bridge(in_low={{dvdd/2}} in_high={{dvdd/2}})
+.model logic_out dac_bridge(out_low=0 out_high={{dvdd}} t_rise=1n t_fall=1n)
+.model anafold_seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/testmode_sequencer.vvp"]
+.if (sequencer == 1)
+ain [PHI2S RSTS TESTS] [phi2_d rst_d test_d] logic_in
+aseq [phi2_d rst_d test_d] [cfg0_d cfg1_d tsel0_d tsel1_d hold_d done_d] anafold_seq
+aout [cfg0_d cfg1_d tsel0_d tsel1_d hold_d done_d] [CFG0S CFG1S TSEL0S TSEL1S HOLDS DONE] logic_out
+.else
+vcfg0 CFG0S 0 0
+vcfg1 CFG1S 0 0
+vtsel0 TSEL0S 0 0
+vtsel1 TSEL1S 0 0
+vhold HOLDS 0 0
+vdone DONE 0 0
+.endif
+rdone DONE 0 1meg
 
 * tester load
 ctout TOUT 0 20p
@@ -133,13 +131,18 @@ set num_threads=1
 op
 let vb_start = v(xdut.vb)
 alterparam vcmfb_start = $&vb_start
+alterparam sequencer = 1
 reset
-save v(OUTP) v(OUTN) v(TOUT) v(VCMO0)
-tran 2n {starts[-1] + length + 55}n
+save v(OUTP) v(OUTN) v(TOUT) v(DONE)
+tran 2n {ends[1]}n
 let voc = (v(OUTP) + v(OUTN))/2
 
 * each reading at the end of its window, beside the output it should show
 {measures}
+
+* DONE low until the last window, high after it
+meas tran done_before max v(DONE) from=0 to={reads[-1][0]}n
+meas tran done_after min v(DONE) from={ends[0]}n to={ends[1]}n
 
 * common mode from the two readings with inputs shorted, against the internal one
 let cm_error_mv = 1e3*((tout_p0 + tout_n0)/2 - (voc_p0 + voc_n0)/2)
@@ -161,8 +164,20 @@ let lv[4] = abs(out_p2 - 0.6)
 let lv[5] = abs(out_n2 - 1.8)
 let reading_error_mv = 1e3*vecmax(rd)
 let level_error_mv = 1e3*vecmax(lv)
+
+* a reading passes within {PASS_MV} mV of its level: the 25 mV allowed on the held output and
+* 15 mV for the test-pin load, which lowers a 1.8 V reading by up to 0.7%
+let tp = vector(6)
+let tp[0] = abs(tout_p0 - 1.2)
+let tp[1] = abs(tout_n0 - 1.2)
+let tp[2] = abs(tout_p1 - 1.8)
+let tp[3] = abs(tout_n1 - 0.6)
+let tp[4] = abs(tout_p2 - 0.6)
+let tp[5] = abs(tout_n2 - 1.8)
+let pin_error_mv = 1e3*vecmax(tp)
+let done = (done_before lt 0.2) * (done_after gt 0.9) * (pin_error_mv lt {PASS_MV})
 print tout_p0 tout_n0 tout_p1 tout_n1 tout_p2 tout_n2
-print cm_error_mv reading_error_mv level_error_mv
+print cm_error_mv reading_error_mv level_error_mv pin_error_mv done
 .endc
 .end
 """

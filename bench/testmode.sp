@@ -1,4 +1,4 @@
-anafold testmode: the three test configurations read on the test pin, driven by the testbench
+anafold testmode: the sequencer runs the three test configurations, read on the test pin
 * typed out by bench/generate.py
 .include $ROOT/bench/rig.inc
 
@@ -7,18 +7,30 @@ vinn INN0 0 1.2
 
 vphi1 PHI1S 0 PULSE({dvdd} 0 240n 1n 1n 254n 500n)
 vphi2 PHI2S 0 PULSE(0 {dvdd} 245n 1n 1n 244n 500n)
+vrst RSTS 0 PWL(0 0 50n 0 51n {dvdd})
+vtest TESTS 0 PWL(0 0 100n 0 101n {dvdd})
 
-* inputs shorted, then the positive and the negative reference step; in each, 2 cycles of
-* operation, then HOLD with OUTP and OUTN on the test pin for 4 cycles each; every
-* change is made at a PHI2 rising edge, as the sequencer does
-vcfg0 CFG0S 0 PWL(0 {dvdd} 5245n {dvdd} 5246n 0 10245n 0 10246n {dvdd})
-vcfg1 CFG1S 0 PWL(0 0 5245n 0 5246n {dvdd})
-vhold HOLDS 0 PWL(0 0 1245n 0 1246n {dvdd} 5245n {dvdd} 5246n 0 6245n 0 6246n {dvdd} 10245n {dvdd}
-+ 10246n 0 11245n 0 11246n {dvdd} 15245n {dvdd} 15246n 0)
-vtsel0 TSEL0S 0 PWL(0 0 1245n 0 1246n {dvdd} 3245n {dvdd} 3246n 0 6245n 0 6246n {dvdd} 8245n {dvdd}
-+ 8246n 0 11245n 0 11246n {dvdd} 13245n {dvdd} 13246n 0)
-vtsel1 TSEL1S 0 PWL(0 0 3245n 0 3246n {dvdd} 5245n {dvdd} 5246n 0 8245n 0 8246n {dvdd} 10245n {dvdd}
-+ 10246n 0 13245n 0 13246n {dvdd} 15245n {dvdd} 15246n 0)
+* sequencer with SETTLE_CYCLES = 2 and READ_CYCLES = 4, in Icarus; its outputs
+* reach the stage at DVDD through the rig's source resistors
+* An Icarus simulation starts only once in an ngspice process and the rig's reset would start it
+* again, so the operating point that finds VB runs with the logic inputs tied low instead.
+.param sequencer = 0
+.model logic_in adc_bridge(in_low={dvdd/2} in_high={dvdd/2})
+.model logic_out dac_bridge(out_low=0 out_high={dvdd} t_rise=1n t_fall=1n)
+.model anafold_seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/testmode_sequencer.vvp"]
+.if (sequencer == 1)
+ain [PHI2S RSTS TESTS] [phi2_d rst_d test_d] logic_in
+aseq [phi2_d rst_d test_d] [cfg0_d cfg1_d tsel0_d tsel1_d hold_d done_d] anafold_seq
+aout [cfg0_d cfg1_d tsel0_d tsel1_d hold_d done_d] [CFG0S CFG1S TSEL0S TSEL1S HOLDS DONE] logic_out
+.else
+vcfg0 CFG0S 0 0
+vcfg1 CFG1S 0 0
+vtsel0 TSEL0S 0 0
+vtsel1 TSEL1S 0 0
+vhold HOLDS 0 0
+vdone DONE 0 0
+.endif
+rdone DONE 0 1meg
 
 * tester load
 ctout TOUT 0 20p
@@ -29,30 +41,35 @@ set num_threads=1
 op
 let vb_start = v(xdut.vb)
 alterparam vcmfb_start = $&vb_start
+alterparam sequencer = 1
 reset
-save v(OUTP) v(OUTN) v(TOUT) v(VCMO0)
-tran 2n 15300n
+save v(OUTP) v(OUTN) v(TOUT) v(DONE)
+tran 2n 16545n
 let voc = (v(OUTP) + v(OUTN))/2
 
 * each reading at the end of its window, beside the output it should show
-meas tran tout_p0 find v(TOUT) at=3240n
-meas tran out_p0 find v(OUTP) at=3240n
-meas tran voc_p0 find voc at=3240n
-meas tran tout_n0 find v(TOUT) at=5240n
-meas tran out_n0 find v(OUTN) at=5240n
-meas tran voc_n0 find voc at=5240n
-meas tran tout_p1 find v(TOUT) at=8240n
-meas tran out_p1 find v(OUTP) at=8240n
-meas tran voc_p1 find voc at=8240n
-meas tran tout_n1 find v(TOUT) at=10240n
-meas tran out_n1 find v(OUTN) at=10240n
-meas tran voc_n1 find voc at=10240n
-meas tran tout_p2 find v(TOUT) at=13240n
-meas tran out_p2 find v(OUTP) at=13240n
-meas tran voc_p2 find voc at=13240n
-meas tran tout_n2 find v(TOUT) at=15240n
-meas tran out_n2 find v(OUTN) at=15240n
-meas tran voc_n2 find voc at=15240n
+meas tran tout_p0 find v(TOUT) at=4240n
+meas tran out_p0 find v(OUTP) at=4240n
+meas tran voc_p0 find voc at=4240n
+meas tran tout_n0 find v(TOUT) at=6240n
+meas tran out_n0 find v(OUTN) at=6240n
+meas tran voc_n0 find voc at=6240n
+meas tran tout_p1 find v(TOUT) at=9240n
+meas tran out_p1 find v(OUTP) at=9240n
+meas tran voc_p1 find voc at=9240n
+meas tran tout_n1 find v(TOUT) at=11240n
+meas tran out_n1 find v(OUTN) at=11240n
+meas tran voc_n1 find voc at=11240n
+meas tran tout_p2 find v(TOUT) at=14240n
+meas tran out_p2 find v(OUTP) at=14240n
+meas tran voc_p2 find voc at=14240n
+meas tran tout_n2 find v(TOUT) at=16240n
+meas tran out_n2 find v(OUTN) at=16240n
+meas tran voc_n2 find voc at=16240n
+
+* DONE low until the last window, high after it
+meas tran done_before max v(DONE) from=0 to=16240n
+meas tran done_after min v(DONE) from=16345n to=16545n
 
 * common mode from the two readings with inputs shorted, against the internal one
 let cm_error_mv = 1e3*((tout_p0 + tout_n0)/2 - (voc_p0 + voc_n0)/2)
@@ -74,7 +91,19 @@ let lv[4] = abs(out_p2 - 0.6)
 let lv[5] = abs(out_n2 - 1.8)
 let reading_error_mv = 1e3*vecmax(rd)
 let level_error_mv = 1e3*vecmax(lv)
+
+* a reading passes within 40 mV of its level: the 25 mV allowed on the held output and
+* 15 mV for the test-pin load, which lowers a 1.8 V reading by up to 0.7%
+let tp = vector(6)
+let tp[0] = abs(tout_p0 - 1.2)
+let tp[1] = abs(tout_n0 - 1.2)
+let tp[2] = abs(tout_p1 - 1.8)
+let tp[3] = abs(tout_n1 - 0.6)
+let tp[4] = abs(tout_p2 - 0.6)
+let tp[5] = abs(tout_n2 - 1.8)
+let pin_error_mv = 1e3*vecmax(tp)
+let done = (done_before lt 0.2) * (done_after gt 0.9) * (pin_error_mv lt 40)
 print tout_p0 tout_n0 tout_p1 tout_n1 tout_p2 tout_n2
-print cm_error_mv reading_error_mv level_error_mv
+print cm_error_mv reading_error_mv level_error_mv pin_error_mv done
 .endc
 .end

@@ -60,11 +60,16 @@ of the plan and its verification; they are kept here with the same columns.
        at least four read cycles.
      - testmode: cm_error_mv (test_pin_cm) and reading_error_mv (testmode_readings)
    * - R7
-     - A clear that drops HOLD while PHI1 is high could turn both phases on together.
+     - The only clear was TEST low through the two synchroniser flip-flops, so a tester that
+       stops the clock leaves HOLD and TSEL set, and a clear that drops HOLD while PHI1 is high
+       could turn both phases on together.
      - low
-     - The control block makes the non-overlap again after the HOLD gating.
+     - RST_N and TEST low clear the sequencer at once and release it on a PHI2 edge, and the
+       control block makes the non-overlap again after the HOLD gating.
      - control: nonoverlap_ns with HOLD changed inside PHI1 and inside PHI2
-       (control_nonoverlap); the sequencer bench is not built yet
+       (control_nonoverlap); sequencer: failures and checks with TEST falling mid-run,
+       RST_N low mid-run and the clock stopped before TEST falls (sequencer_bench), and
+       unknown_outputs after reset (sequencer_reset)
    * - R8
      - With sinks equal to the tail, a full slew cuts off one NMOS cascode and its folding
        node floats up.
@@ -168,7 +173,8 @@ and the remaining plan was reviewed once more. Cases R10 to R15 came from that r
      - medium
      - The model holds the test path, and the sequencer's bench compares every test-pin
        reading at the end of its production window.
-     - not built yet (sequencer_bench, sequencer_checks, listed as pending)
+     - sequencer: the six readings of the model's test pin at the end of their production
+       windows, SETTLE_CYCLES = 4 and READ_CYCLES = 8 (sequencer_bench, sequencer_checks)
    * - R15
      - The noise was 284.8 of 300 uV at ff_hot, and wiring on XP and XN eats the margin first.
      - low

@@ -122,3 +122,11 @@ Output common mode moved by the node shunt
    40 seeds each) then lost their operating point. With 300 Gohm all 20 converged. The shunt
    then leaks a thirtieth of the 10 Gohm current, so it should move the common mode by about
    0.3 mV; this is an estimate, not a separate run.
+
+Sequencer lost in the testmode bench
+   The first testmode run with the sequencer in Icarus (d_cosim) printed "This VVP simulation
+   has already run and can not be reused" and warned that the co-simulator had no inputs
+   and no outputs, but went on. The rig solves an operating point to find VB, changes
+   the start parameter and resets the circuit, and Icarus can start only once in an ngspice
+   process. The deck now ties the logic inputs low in that first operating point and brings
+   in the sequencer only through the reset, by a parameter read in a .if block.

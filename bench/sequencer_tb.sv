@@ -1,0 +1,164 @@
+`timescale 1ns / 1ps
+
+module sequencer_tb;
+
+  localparam int SETTLE_CYCLES = 4;
+  localparam int READ_CYCLES = 8;
+  localparam real PERIOD = 500.0;
+  localparam int WINDOW = SETTLE_CYCLES + 2 * READ_CYCLES;
+
+  // a reading is the held output less about 0.5% for the 1 Mohm of the tester
+  localparam real TOLERANCE = 0.02;
+
+  logic PHI1 = 1'b0, PHI2 = 1'b0, RST_N = 1'b0, TEST = 1'b0;
+  logic clock_on = 1'b1;
+  logic [1:0] CFG, TSEL;
+  logic HOLD, DONE;
+  real OUTP, OUTN, TOUT;
+  real vcmo = 1.2, vref = 1.8;
+
+  int failures = 0;
+  int checks = 0;
+
+  anafold_seq sequencer (
+      .PHI2,
+      .RST_N,
+      .TEST,
+      .CFG,
+      .TSEL,
+      .HOLD,
+      .DONE
+  );
+
+  anafold_model stage (
+      .INP(vcmo),
+      .INN(vcmo),
+      .VCMO(vcmo),
+      .VREF(vref),
+      .PHI1,
+      .PHI2,
+      .HOLD,
+      .CFG,
+      .TSEL,
+      .OUTP,
+      .OUTN,
+      .TOUT
+  );
+
+  // two-phase clock as in the analog benches: PHI2 rises 245 ns into each 500 ns cycle
+  always begin
+    PHI1 = clock_on;
+    #240 PHI1 = 1'b0;
+    #5 PHI2 = clock_on;
+    #245 PHI2 = 1'b0;
+    #10;
+  end
+
+  task automatic check(input bit ok, input string what);
+    checks++;
+    if (!ok) begin
+      failures++;
+      $display("FAIL at %0t ns: %s", $time / 1000, what);
+    end
+  endtask
+
+  function automatic real expected(input int configuration, input bit outn);
+    case (configuration)
+      1: return vcmo;
+      2: return outn ? vcmo - (vref - vcmo) : vref;
+      default: return outn ? vref : vcmo - (vref - vcmo);
+    endcase
+  endfunction
+
+  task automatic check_cleared(input string when);
+    check(CFG == 2'b00 && TSEL == 2'b00 && !HOLD && !DONE, {"outputs cleared ", when});
+  endtask
+
+  // the tester raises TEST between edges and reads on its own schedule: the third PHI2 edge
+  // after TEST sets the first configuration, and each reading is taken 5 ns before its window ends
+  task automatic run_sequence(input string name);
+    real reading;
+    bit done_early = 1'b0;
+    @(negedge PHI2);
+    #100 TEST = 1'b1;
+    repeat (3) @(posedge PHI2);
+    for (int configuration = 1; configuration <= 3; configuration++) begin
+      for (int side = 0; side < 2; side++) begin
+        #(PERIOD * ((side == 0 ? SETTLE_CYCLES : 0) + READ_CYCLES) - 5.0);
+        reading = TOUT;
+        done_early |= DONE;
+        check((reading - expected(configuration, side)) < TOLERANCE &&
+              (expected(configuration, side) - reading) < TOLERANCE,
+              $sformatf("%s: configuration %0d %s reads %.4f V, expected %.4f V", name,
+                        configuration, side ? "OUTN" : "OUTP", reading,
+                        expected(configuration, side)));
+        #5.0;
+      end
+    end
+    check(!done_early, {name, ": DONE low until the last window ends"});
+    #2 check(DONE && CFG == 2'b00 && TSEL == 2'b00 && !HOLD, {name, ": DONE after the third configuration"});
+    repeat (4) @(posedge PHI2);
+    #2 check(DONE, {name, ": DONE held while TEST is high"});
+  endtask
+
+  initial begin
+    #1000 RST_N = 1'b1;
+
+    // whole sequence, then TEST falls with the clock running
+    run_sequence("first run");
+    #100 TEST = 1'b0;
+    #1 check_cleared("at once when TEST falls");
+    repeat (3) @(posedge PHI2);
+    #2 check_cleared("while TEST is low");
+
+    // TEST falls in the middle of a reading, then the sequence starts again from the top
+    @(negedge PHI2);
+    #100 TEST = 1'b1;
+    repeat (3 + WINDOW + SETTLE_CYCLES + 2) @(posedge PHI2);
+    #100 check(HOLD && CFG == 2'b10, "second configuration held before TEST falls");
+    TEST = 1'b0;
+    #1 check_cleared("at once when TEST falls mid-run");
+    repeat (2) @(posedge PHI2);
+    run_sequence("run after TEST fell mid-run");
+    #100 TEST = 1'b0;
+
+    // RST_N low mid-run clears at once, and the sequence restarts once it is released
+    @(negedge PHI2);
+    #100 TEST = 1'b1;
+    repeat (3 + SETTLE_CYCLES + 1) @(posedge PHI2);
+    #100 RST_N = 1'b0;
+    #1 check_cleared("at once when RST_N falls mid-run");
+    repeat (2) @(posedge PHI2);
+    #2 check_cleared("while RST_N is low");
+    #100 RST_N = 1'b1;
+    repeat (2) @(posedge PHI2);
+    #2 check(CFG == 2'b00, "no configuration before the synchroniser passes TEST");
+    @(posedge PHI2);
+    #2 check(CFG == 2'b01 && !HOLD, "first configuration on the third edge after RST_N");
+    #100 TEST = 1'b0;
+
+    // a tester that stops the clock and then drops TEST leaves everything cleared
+    @(negedge PHI2);
+    #100 TEST = 1'b1;
+    repeat (3 + SETTLE_CYCLES + 2) @(posedge PHI2);
+    @(negedge PHI2);
+    clock_on = 1'b0;
+    #1000 check(HOLD && TSEL == 2'b01, "OUTP on the test pin when the clock stops");
+    TEST = 1'b0;
+    #1 check_cleared("at once when TEST falls with the clock stopped");
+    #10000 check_cleared("with the clock stopped");
+
+    $display("failures = %0d", failures);
+    $display("checks = %0d", checks);
+    $finish;
+  end
+
+  // limit by simulated time, so a hung sequence still ends and reports
+  initial begin
+    #400us $display("FAIL: bench did not finish");
+    $display("failures = %0d", failures + 1);
+    $display("checks = %0d", checks);
+    $finish;
+  end
+
+endmodule

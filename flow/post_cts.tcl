@@ -1,0 +1,7 @@
+# the port delays count from the built tree's mean arrival
+set ::clock_tree_built 1
+source $::env(SEQUENCER_SDC)
+
+repair_timing_helper
+detailed_placement
+check_placement -verbose
