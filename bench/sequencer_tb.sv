@@ -10,7 +10,7 @@ module sequencer_tb;
   // a reading is the held output less about 0.5% for the 1 Mohm of the tester
   localparam real TOLERANCE = 0.02;
 
-  logic PHI1 = 1'b0, PHI2 = 1'b0, RST_N = 1'b0, TEST = 1'b0;
+  logic PHI1 = 1'b0, PHI2 = 1'b0, RST_N = 1'bx, TEST = 1'bx;
   logic clock_on = 1'b1;
   logic [1:0] CFG, TSEL;
   logic HOLD, DONE;
@@ -54,11 +54,32 @@ module sequencer_tb;
     #10;
   end
 
+  // the plan's schedule, counted in PHI2 edges from the one that sets the first configuration
+  int synchronised = 0;
+  int step = -1;
+  always @(posedge PHI2 or negedge RST_N or negedge TEST)
+    if (RST_N !== 1'b1 || TEST !== 1'b1) begin
+      synchronised = 0;
+      step = -1;
+    end else if (synchronised < 2) synchronised++;
+    else step++;
+
+  function automatic logic [5:0] scheduled();
+    int configuration, cycle;
+    if (step < 0) return 6'b0;
+    configuration = step / WINDOW;
+    cycle = step % WINDOW;
+    if (configuration > 2) return 6'b000001;
+    if (cycle < SETTLE_CYCLES) return {2'(configuration + 1), 4'b0000};
+    if (cycle < SETTLE_CYCLES + READ_CYCLES) return {2'(configuration + 1), 2'b01, 2'b10};
+    return {2'(configuration + 1), 2'b10, 2'b10};
+  endfunction
+
   task automatic check(input bit ok, input string what);
     checks++;
     if (!ok) begin
       failures++;
-      $display("FAIL at %0t ns: %s", $time / 1000, what);
+      $display("FAIL at %0.1f ns: %s", $realtime, what);
     end
   endtask
 
@@ -75,7 +96,8 @@ module sequencer_tb;
   endtask
 
   // the tester raises TEST between edges and reads on its own schedule: the third PHI2 edge
-  // after TEST sets the first configuration, and each reading is taken 5 ns before its window ends
+  // after TEST sets the first configuration, and each reading is taken 10 ns before its window
+  // ends, clear of the PHI1 edge
   task automatic run_sequence(input string name);
     real reading;
     bit done_early = 1'b0;
@@ -84,7 +106,7 @@ module sequencer_tb;
     repeat (3) @(posedge PHI2);
     for (int configuration = 1; configuration <= 3; configuration++) begin
       for (int side = 0; side < 2; side++) begin
-        #(PERIOD * ((side == 0 ? SETTLE_CYCLES : 0) + READ_CYCLES) - 5.0);
+        #(PERIOD * ((side == 0 ? SETTLE_CYCLES : 0) + READ_CYCLES) - 10.0);
         reading = TOUT;
         done_early |= DONE;
         check((reading - expected(configuration, side)) < TOLERANCE &&
@@ -92,7 +114,7 @@ module sequencer_tb;
               $sformatf("%s: configuration %0d %s reads %.4f V, expected %.4f V", name,
                         configuration, side ? "OUTN" : "OUTP", reading,
                         expected(configuration, side)));
-        #5.0;
+        #10.0;
       end
     end
     check(!done_early, {name, ": DONE low until the last window ends"});
@@ -101,7 +123,15 @@ module sequencer_tb;
     #2 check(DONE, {name, ": DONE held while TEST is high"});
   endtask
 
+  // every output against the schedule, shortly after each PHI2 edge
+  always @(posedge PHI2) begin
+    #2;
+    check({CFG, TSEL, HOLD, DONE} === scheduled(),
+          $sformatf("CFG TSEL HOLD DONE %b %b %b %b, scheduled %b", CFG, TSEL, HOLD, DONE, scheduled()));
+  end
+
   initial begin
+    #1 {RST_N, TEST} = 2'b00;
     #1000 RST_N = 1'b1;
 
     // whole sequence, then TEST falls with the clock running

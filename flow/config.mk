@@ -4,9 +4,8 @@ export PROJECT_DIR := $(abspath $(FLOW_DIR)/..)
 export DESIGN_NAME = anafold_seq
 export PLATFORM = ihp-sg13g2
 
-# production counts, the module's defaults
+# the production counts are the module's defaults
 export VERILOG_FILES = $(PROJECT_DIR)/rtl/anafold_seq.sv
-export VERILOG_TOP_PARAMS = SETTLE_CYCLES 4 READ_CYCLES 8
 export SYNTH_HDL_FRONTEND = slang
 
 # the flow drops SDC_FILE after synthesis, so the hooks read it under a name of their own

@@ -13,6 +13,10 @@ module anafold_seq #(
     output logic       DONE
 );
 
+  if (SETTLE_CYCLES < 1 || READ_CYCLES < 1) begin : counts_check
+    $error("SETTLE_CYCLES and READ_CYCLES must be at least 1");
+  end
+
   localparam int COUNT_WIDTH = $clog2((SETTLE_CYCLES > READ_CYCLES ? SETTLE_CYCLES : READ_CYCLES) + 1);
 
   typedef enum logic [2:0] {
