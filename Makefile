@@ -62,10 +62,28 @@ signoff: setup layout cosim
 
 check: signoff test
 
-# doc/stage_tt.png is generated here and committed
-plots: setup
-	signoff sim signoff/anafold.toml stage --corner tt
-	python3 scripts/plot_stage.py build/signoff/anafold.sim.stage/spec/stage/tt/stage_wave.dat doc/stage_tt.png
+PLOTS := build/plots
+
+# the datasheet curves from fresh runs, outside CI; the PNGs in doc/ are committed
+plots: setup layout
+	rm -rf $(PLOTS)
+	mkdir -p $(PLOTS)
+	{ echo 'name = "plots"'; cat signoff/anafold.toml bench/plots.toml; } > $(PLOTS)/plots.toml
+	signoff sim -j 1 signoff/anafold.toml stage --corner tt --out $(PLOTS)/stage
+	python3 scripts/plot_stage.py $(PLOTS)/stage/spec/stage/tt/stage_wave.dat doc/stage_tt.png
+	signoff sim -j 1 signoff/anafold.toml settle --corner tt,ss_cold --out $(PLOTS)/settle
+	python3 scripts/plot_settle.py $(PLOTS)/settle/spec/settle/tt doc/settle_tt.png
+	python3 scripts/plot_settle.py $(PLOTS)/settle/spec/settle/ss_cold doc/settle_ss_cold.png
+	signoff sim -j 1 signoff/anafold.toml inl --corner tt,ff_hot --out $(PLOTS)/inl
+	python3 scripts/plot_inl.py doc/inl.png $(PLOTS)/inl/spec/inl/tt $(PLOTS)/inl/spec/inl/ff_hot
+	signoff sim -j 1 $(PLOTS)/plots.toml gain_sweep --corner tt,ff_hot --out $(PLOTS)/gain_sweep
+	python3 scripts/plot_gain.py doc/gain_sweep.png \
+	  $(PLOTS)/gain_sweep/spec/gain_sweep/tt $(PLOTS)/gain_sweep/spec/gain_sweep/ff_hot
+	signoff sim -j 1 $(PLOTS)/plots.toml cm_wave --corner tt,ff_hot --out $(PLOTS)/cm_wave
+	python3 scripts/plot_cm.py doc/output_cm.png $(PLOTS)/cm_wave/spec/cm_wave/tt $(PLOTS)/cm_wave/spec/cm_wave/ff_hot
+	signoff sim -j 1 signoff/anafold.toml noise --corner tt,ss_cold,ss_hot,ff_hot --out $(PLOTS)/noise
+	python3 scripts/plot_noise.py doc/noise.png \
+	  $(foreach corner,tt ss_cold ss_hot ff_hot,$(PLOTS)/noise/spec/noise/$(corner)_temp_125)
 
 # 300 fixed seeds of offset and stage_cm on the schematic, outside CI
 mismatch: setup

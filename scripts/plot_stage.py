@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Draws doc/stage_tt.png from the waveform that the stage bench writes (stage_wave.dat)."""
 
 import argparse
 import sys
