@@ -1,9 +1,9 @@
-anafold stage_cm: output common mode at the SAR instant over two cycles of full-scale input
+anafold stage_cm: output common mode at the SAR instant over four cycles of full-scale input
 .include $ROOT/bench/rig.inc
 
-* +0.6 V and then -0.6 V, the largest CMFB kick
-vinp INP0 0 PWL(0 1.5 300n 1.5 301n 0.9)
-vinn INN0 0 PWL(0 0.9 300n 0.9 301n 1.5)
+* +0.6 V and -0.6 V in turn, the largest CMFB kick
+vinp INP0 0 PWL(0 1.5 300n 1.5 301n 0.9 800n 0.9 801n 1.5 1300n 1.5 1301n 0.9)
+vinn INN0 0 PWL(0 0.9 300n 0.9 301n 1.5 800n 1.5 801n 0.9 1300n 0.9 1301n 1.5)
 
 vphi1 PHI1S 0 PULSE({dvdd} 0 240n 1n 1n 254n 500n)
 vphi2 PHI2S 0 PULSE(0 {dvdd} 245n 1n 1n 244n 500n)
@@ -20,17 +20,22 @@ let vb_start = v(xdut.vb)
 alterparam vcmfb_start = $&vb_start
 reset
 save v(OUTP) v(OUTN) v(VCMO0)
-tran 0.5n 950n
+tran 0.5n 1950n
 let voc = (v(OUTP) + v(OUTN))/2 - v(VCMO0)
+
+* SAR instants, 200 ns after PHI2 rises
 meas tran voc0 find voc at=445.5n
 meas tran voc1 find voc at=945.5n
-echo "cycle voc" > stage_cm.dat
-echo "0 $&voc0" >> stage_cm.dat
-echo "1 $&voc1" >> stage_cm.dat
+meas tran voc2 find voc at=1445.5n
+meas tran voc3 find voc at=1945.5n
+echo "cycle vid voc" > stage_cm.dat
+echo "0 0.6 $&voc0" >> stage_cm.dat
+echo "1 -0.6 $&voc1" >> stage_cm.dat
+echo "2 0.6 $&voc2" >> stage_cm.dat
+echo "3 -0.6 $&voc3" >> stage_cm.dat
 
-* C'/C of the cmfb block, 0.1 pF over 0.2 pF. The error closes by C'/(C + C') each cycle
-* from the charge-free start, so two cycles and the remaining drift give the steady state;
-* a 12-cycle run at tt agreed within 10 uV.
-echo "ratio = 0.5" > stage_cm.txt
+* Each input sign settles to its own common mode (1.87 and 0.25 mV at tt). scripts/post.py
+* takes the decay per cycle from these four samples and extrapolates both signs. 14-cycle runs
+* at tt, ff_hot and mismatch samples 1 and 2 agreed within 4 uV.
 .endc
 .end

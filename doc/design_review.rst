@@ -93,9 +93,9 @@ of the plan and its verification; they are kept here with the same columns.
      - Starting from a charge-free operating point, four cycles show only part of the
        common-mode error that switch charge builds up in the dynamic CMFB.
      - medium
-     - The figure adds the remaining drift, the last cycle-to-cycle change times C'/C, to the
-       last sample.
-     - stage_cm (vocm_mv beside vocm_last_mv)
+     - Four cycles of alternating full-scale input. The figure extrapolates the level after
+       each input sign with the decay measured from the four samples and reports the larger.
+     - stage_cm (vocm_mv, with vocm_pos_mv, vocm_neg_mv and vocm_last_mv)
    * - D3
      - No bench runs the whole stage with the extracted core, so wiring on the input and
        folding nodes could slow settling unseen.

@@ -57,8 +57,7 @@ Operating point of the whole stage
    samples) then converged. The shunt adds about 0.1 nA at 1.2 V on each node, which moves a
    held sampling node by under 40 uV/us. It also moved the nominal output common mode by about
    1 mV: -1.59 to 0.38 mV over the corners before and -0.35 to 1.06 mV after, from full signoff
-   runs of the schematic. A 12-cycle stage_cm run of the schematic at tt with the new shunt
-   settled at 0.130 mV, where the two-cycle figure read 0.138 mV.
+   runs of the schematic.
 
 Level-shifter and control cells
    A cell parameter named ln clashed with the ngspice function ln() and was renamed. Kit
@@ -130,3 +129,19 @@ Sequencer lost in the testmode bench
    the start parameter and resets the circuit, and Icarus can start only once in an ngspice
    process. The deck now ties the logic inputs low in that first operating point and brings
    in the sequencer only through the reset, by a parameter read in a .if block.
+
+Output common mode after each input sign
+   The two-cycle stage_cm figure added half of the last change to the last sample, which holds
+   only when every cycle approaches the same level. The common mode at the SAR instant settles
+   to a different level after each input sign, 1.87 mV after +0.6 V and 0.25 mV after -0.6 V at
+   tt with the extracted core, so the figure mixed the two and read -0.55 mV at tt, 2.4 mV below
+   the worse sign. The bench now runs four cycles of alternating full-scale input. The CMFB
+   removes the same fraction of the error every cycle whatever the sign (0.335 remains at tt and
+   0.341 at ss_hot, near C'/(C + C') = 1/3). scripts/post.py takes this decay from the four
+   samples, extrapolates each sign to its own level and reports the level of larger magnitude.
+   Against the last samples of 14-cycle runs (signoff sim, extracted core) at tt, ff_hot and
+   mismatch samples 1, 2 and 33 (the smallest first step of the 40 samples, 0.11 mV), the
+   four-cycle figures agreed within 4 uV, where six cycles read without extrapolation were up
+   to 0.14 mV off. A sample whose first step is under 30 uV is taken as settled, which is wrong
+   by under 4 uV. The 300-seed figures of make mismatch were made with the two-cycle figure and
+   have not been run again.

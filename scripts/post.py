@@ -15,6 +15,11 @@ AVERAGE_POINTS = 5
 SETTLE_TOLERANCE = 5e-4
 STARTUP_BAND = 0.02
 FULL_SCALE = 2.4
+DECAY_MAX = 0.7
+# Some mismatch samples start within a few microvolts of their steady common mode, and the
+# decay is then lost in the noise of the samples. Below this step the samples are taken as
+# settled, which is wrong by under 4 uV at a decay of 1/3.
+STEP_MIN = 30e-6
 VALUE_LINE = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$")
 
 
@@ -264,21 +269,40 @@ def stage(folder):
 
 def cm(folder):
     name = "stage_cm.dat"
-    table = read_table(folder, name, ["cycle", "voc"], 2)
-    ratio = read_values(folder, "stage_cm.txt", ["ratio"])["ratio"]
-    if ratio <= 0:
-        raise MeasurementError("stage_cm.txt: ratio must be positive")
+    table = read_table(folder, name, ["cycle", "vid", "voc"], 4)
 
     order = np.argsort(table["cycle"], kind="stable")
-    cycle, voc = table["cycle"][order], table["voc"][order]
+    cycle, vid, voc = table["cycle"][order], table["vid"][order], table["voc"][order]
     if np.any(cycle != np.round(cycle)) or np.any(np.diff(cycle) == 0):
         raise MeasurementError(f"{name}: cycle numbers must be distinct whole numbers")
-    if cycle[-1] - cycle[-2] != 1:
+    if np.any(np.diff(cycle[-4:]) != 1):
         raise MeasurementError(
-            f"{name}: the last two cycles ({cycle[-2]:g}, {cycle[-1]:g}) are not consecutive")
+            f"{name}: the last four cycles ({', '.join(f'{value:g}' for value in cycle[-4:])}) "
+            "are not consecutive")
+    sign = np.sign(vid[-4:])
+    if np.any(sign == 0) or np.any(sign[1:] == sign[:-1]):
+        raise MeasurementError(f"{name}: the input sign must alternate over the last four cycles")
 
-    last, previous = voc[-1], voc[-2]
-    return {"vocm_last_mv": last * 1e3, "vocm_mv": (last + (last - previous) * ratio) * 1e3}
+    # The CMFB closes the same fraction every cycle whatever the input sign, so each sign settles
+    # to its own level by decay**2 over two cycles. The decay is the step of the later sign over
+    # the step of the earlier one, about 1/3.
+    first, second, third, fourth = voc[-4:]
+    gain = 0.0
+    if abs(third - first) >= STEP_MIN:
+        decay = (fourth - second) / (third - first)
+        if not 0 < decay < DECAY_MAX:
+            raise MeasurementError(
+                f"{name}: common-mode decay per cycle {decay:.4g} is outside 0 to {DECAY_MAX:g}")
+        gain = decay**2 / (1 - decay**2)
+
+    steady = {sign[-2]: third + (third - first) * gain, sign[-1]: fourth + (fourth - second) * gain}
+    positive, negative = steady[1.0] * 1e3, steady[-1.0] * 1e3
+    return {
+        "vocm_last_mv": voc[-1] * 1e3,
+        "vocm_pos_mv": positive,
+        "vocm_neg_mv": negative,
+        "vocm_mv": positive if abs(positive) >= abs(negative) else negative,
+    }
 
 
 KINDS = {"settle": settle, "startup": startup, "inl": inl, "stage": stage, "cm": cm}

@@ -317,37 +317,129 @@ def test_stage_single_level(tmp_path):
         post.stage(tmp_path)
 
 
-def geometric(ratio, initial, limit, cycles):
-    factor = ratio / (1 + ratio)
-    return np.array([limit + (initial - limit) * factor**cycle for cycle in range(cycles)])
+def alternating(decay, positive, negative, cycles, start=8e-3, first_sign=1):
+    # one common-mode state closing by decay each cycle toward the level of that cycle's input sign
+    level = {1: positive, -1: negative}
+    vid, voc = [], []
+    sign, value = first_sign, start
+    for _ in range(cycles):
+        vid.append(0.6 * sign)
+        voc.append(value)
+        sign = -sign
+        value = level[sign] + decay * (value - level[-sign])
+    return np.array(vid), np.array(voc)
 
 
-@pytest.mark.parametrize("ratio, initial, limit, cycles", [
-    (0.25, 30e-3, 4e-3, 3),
-    (3.0, 10e-3, -6e-3, 4),
+def write_cm(folder, vid, voc, cycle=None):
+    cycle = np.arange(len(voc)) if cycle is None else np.asarray(cycle)
+    write_table(folder / "stage_cm.dat", {"cycle": cycle, "vid": vid, "voc": voc})
+
+
+@pytest.mark.parametrize("decay, positive, negative, worse", [
+    (0.335, 1.9e-3, 0.2e-3, 1.9e-3),
+    (0.335, 0.3e-3, -2.5e-3, -2.5e-3),
+    (0.2, -4e-3, 1e-3, -4e-3),
+    (0.6, 0.5e-3, 3e-3, 3e-3),
 ])
-def test_cm_geometric_limit(tmp_path, ratio, initial, limit, cycles):
-    voc = geometric(ratio, initial, limit, cycles)
-    cycle = np.arange(cycles)
-    write_table(tmp_path / "stage_cm.dat", {"cycle": cycle[::-1], "voc": voc[::-1]})
-    write_values(tmp_path / "stage_cm.txt", {"ratio": ratio})
+@pytest.mark.parametrize("first_sign", [1, -1])
+def test_cm_both_signs(tmp_path, decay, positive, negative, worse, first_sign):
+    # rows out of cycle order
+    vid, voc = alternating(decay, positive, negative, 4, first_sign=first_sign)
+    assert abs(voc[-1] - voc[-3]) > 1e-4
+    order = np.array([2, 0, 3, 1])
+    write_cm(tmp_path, vid[order], voc[order], cycle=np.arange(4)[order])
     figures = post.cm(tmp_path)
-    assert figures["vocm_mv"] == pytest.approx(limit * 1e3, abs=1e-6)
+
+    assert figures["vocm_pos_mv"] == pytest.approx(positive * 1e3, abs=1e-5)
+    assert figures["vocm_neg_mv"] == pytest.approx(negative * 1e3, abs=1e-5)
+    assert figures["vocm_mv"] == pytest.approx(worse * 1e3, abs=1e-5)
     assert figures["vocm_last_mv"] == pytest.approx(voc[-1] * 1e3, abs=1e-6)
 
 
-def test_cm_gap_in_cycles(tmp_path):
-    write_table(tmp_path / "stage_cm.dat", {"cycle": [1, 2, 4], "voc": [0.01, 0.005, 0.004]})
-    write_values(tmp_path / "stage_cm.txt", {"ratio": 0.5})
-    with pytest.raises(post.MeasurementError, match="consecutive"):
+def test_cm_uses_last_four_cycles(tmp_path):
+    # an early sample off the model must not reach the figure
+    vid, voc = alternating(0.3, 2e-3, -1e-3, 6, start=-5e-3)
+    voc[0] += 3e-3
+    write_cm(tmp_path, vid, voc, cycle=np.arange(6) + 10)
+    figures = post.cm(tmp_path)
+    assert figures["vocm_pos_mv"] == pytest.approx(2.0, abs=1e-5)
+    assert figures["vocm_neg_mv"] == pytest.approx(-1.0, abs=1e-5)
+
+
+def test_cm_worked_example(tmp_path):
+    # the former fixed ratio of 0.5 on the last two cycles read 1.0 mV here
+    write_cm(tmp_path, [0.6, -0.6, 0.6, -0.6], [8e-3, 3e-3, 4e-3, 2e-3])
+    figures = post.cm(tmp_path)
+    assert figures["vocm_pos_mv"] == pytest.approx(4 - 4 / 15, rel=1e-9)
+    assert figures["vocm_neg_mv"] == pytest.approx(2 - 1 / 15, rel=1e-9)
+    assert figures["vocm_mv"] == pytest.approx(4 - 4 / 15, rel=1e-9)
+    assert figures["vocm_last_mv"] == pytest.approx(2, rel=1e-9)
+
+
+@pytest.mark.parametrize("cycle, vid, message", [
+    ([0, 1, 3, 4], [0.6, -0.6, 0.6, -0.6], "consecutive"),
+    ([0, 2, 3, 4], [0.6, -0.6, 0.6, -0.6], "consecutive"),
+    ([0, 1, 1, 2], [0.6, -0.6, 0.6, -0.6], "distinct"),
+    ([0, 1, 2.5, 3], [0.6, -0.6, 0.6, -0.6], "whole"),
+    ([0, 1, 2, 3], [0.6, 0.6, -0.6, -0.6], "alternate"),
+    ([0, 1, 2, 3], [0.6, -0.6, 0, -0.6], "alternate"),
+])
+def test_cm_bad_cycles(tmp_path, cycle, vid, message):
+    _, voc = alternating(0.335, 1.9e-3, 0.2e-3, 4)
+    write_cm(tmp_path, vid, voc, cycle=cycle)
+    with pytest.raises(post.MeasurementError, match=message):
         post.cm(tmp_path)
 
 
-def test_cm_ratio_not_positive(tmp_path):
-    write_table(tmp_path / "stage_cm.dat", {"cycle": [1, 2], "voc": [0.01, 0.005]})
-    write_values(tmp_path / "stage_cm.txt", {"ratio": -0.5})
-    with pytest.raises(post.MeasurementError, match="positive"):
+@pytest.mark.parametrize("voc", [
+    [8e-3, 3e-3, 4e-3, 4e-3],
+    [8e-3, 3e-3, 4e-3, -0.2e-3],
+    [2e-3, 1e-3, 2.04e-3, 0.999e-3],
+])
+def test_cm_decay_out_of_range(tmp_path, voc):
+    write_cm(tmp_path, [0.6, -0.6, 0.6, -0.6], voc)
+    with pytest.raises(post.MeasurementError, match="decay"):
         post.cm(tmp_path)
+
+
+@pytest.mark.parametrize("step", [0.0, 25e-6, -25e-6])
+def test_cm_settled_start(tmp_path, step):
+    # a step too small to give the decay: the last sample of each sign is the figure
+    voc = [-1.5e-3, 0.4e-3, -1.5e-3 + step, 0.4e-3 - step]
+    write_cm(tmp_path, [-0.6, 0.6, -0.6, 0.6], voc)
+    figures = post.cm(tmp_path)
+    assert figures["vocm_neg_mv"] == pytest.approx(voc[2] * 1e3, abs=1e-9)
+    assert figures["vocm_pos_mv"] == pytest.approx(voc[3] * 1e3, abs=1e-9)
+    assert figures["vocm_mv"] == pytest.approx(voc[2] * 1e3, abs=1e-9)
+
+
+def test_cm_small_step_extrapolated(tmp_path):
+    vid, voc = alternating(0.335, 1.9e-3, 0.2e-3, 4, start=1.9e-3 + 0.04e-3 / (1 - 0.335**2))
+    assert 30e-6 < abs(voc[2] - voc[0]) < 50e-6
+    write_cm(tmp_path, vid, voc)
+    figures = post.cm(tmp_path)
+    assert figures["vocm_pos_mv"] == pytest.approx(1.9, abs=1e-6)
+    assert figures["vocm_neg_mv"] == pytest.approx(0.2, abs=1e-6)
+
+
+CM_CASES = ROOT / "tests" / "cases" / "stage_cm"
+
+
+@pytest.mark.parametrize("corner, positive, negative", [
+    ("tt", 1.8749, 0.2470),
+    ("ff_hot", 1.7325, -0.0744),
+])
+def test_cm_against_long_run(corner, positive, negative):
+    # four-cycle runs against the last samples of 14-cycle runs of the same corner
+    figures = post.cm(CM_CASES / corner)
+    assert figures["vocm_pos_mv"] == pytest.approx(positive, abs=0.01)
+    assert figures["vocm_neg_mv"] == pytest.approx(negative, abs=0.01)
+    assert figures["vocm_mv"] == pytest.approx(positive, abs=0.01)
+
+
+def test_cm_failed_measure():
+    with pytest.raises(post.MeasurementError, match="fields"):
+        post.cm(CM_CASES / "failed_measure")
 
 
 # bad input through the command line
@@ -365,8 +457,8 @@ def good_set(kind, folder):
     elif kind == "stage":
         write_table(folder / "stage.dat", {"vid": LEVELS, "vod": 2 * LEVELS})
     else:
-        write_table(folder / "stage_cm.dat", {"cycle": np.arange(4), "voc": geometric(0.5, 0.02, 0.003, 4)})
-        write_values(folder / "stage_cm.txt", {"ratio": 0.5})
+        vid, voc = alternating(0.335, 1.9e-3, 0.2e-3, 4)
+        write_cm(folder, vid, voc)
 
 
 FILES = {
@@ -374,7 +466,7 @@ FILES = {
     "startup": ["startup_fast.dat", "startup_slow.dat", "startup_live.txt"],
     "inl": ["inl.dat"],
     "stage": ["stage.dat"],
-    "cm": ["stage_cm.dat", "stage_cm.txt"],
+    "cm": ["stage_cm.dat"],
 }
 COLUMNS = {
     "settle.dat": ["time", "vod", "phi2"],
@@ -382,10 +474,10 @@ COLUMNS = {
     "startup_slow.dat": ["vdd", "iref"],
     "inl.dat": ["vid", "vod"],
     "stage.dat": ["vid", "vod"],
-    "stage_cm.dat": ["cycle", "voc"],
+    "stage_cm.dat": ["cycle", "vid", "voc"],
 }
 MINIMUM = {"settle.dat": 2, "startup_fast.dat": 2, "startup_slow.dat": 2,
-           "inl.dat": 5, "stage.dat": 2, "stage_cm.dat": 2}
+           "inl.dat": 5, "stage.dat": 2, "stage_cm.dat": 4}
 ALL_FILES = [(kind, name) for kind, names in FILES.items() for name in names]
 DAT_FILES = [(kind, name) for kind, name in ALL_FILES if name.endswith(".dat")]
 
@@ -466,9 +558,6 @@ def test_cli_too_few_points(tmp_path, capsys, kind, name):
     ("startup", "startup_live.txt", "iref_live = 1e-4\nvdd_final = 3.3V\n"),
     ("startup", "startup_live.txt", "iref_live = 1e-4\nvdd_final 3.3\n"),
     ("startup", "startup_live.txt", "iref_live = 0\nvdd_final = 3.3\n"),
-    ("cm", "stage_cm.txt", "ratio = nan\n"),
-    ("cm", "stage_cm.txt", "ratio = 0.5\nratio = 0.6\n"),
-    ("cm", "stage_cm.txt", ""),
 ])
 def test_cli_bad_values_file(tmp_path, capsys, kind, name, text):
     good_set(kind, tmp_path)
