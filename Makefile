@@ -8,7 +8,7 @@ export PDK_ROOT
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 BLOCK ?= ota
 CROSSINGS := ss_cold_high ff_hot_low ss_passive_fast ff_passive_slow
-CROSSING_BENCHES := ota_ac ota_loop cm_loop startup control offset stage settle stage_cm inl noise testmode
+CROSSING_BENCHES := ota_ac ota_loop cm_loop startup control offset stage settle stage_cm inl noise testmode model
 comma := ,
 space := $(empty) $(empty)
 

@@ -105,5 +105,60 @@ case was added as a row. The noise at ss_passive_fast, 285.1 uV, is the closest 
      - -2.42
 
 The supply current is listed for information, because the specification bounds it at tt
-only. The test_mode row waits for the sequencer, as at the locked corners. Mismatch was not
-run at these points.
+only. Mismatch was not run at these points.
+
+Benches added or changed later
+------------------------------
+
+The output_cm figures above come from the two-cycle stage_cm bench, which read about 2.4 mV
+low (doc/failures.rst), and the testmode figures from a bench whose logic inputs were typed
+out. Once the sequencer, the four-cycle stage_cm bench and the model bench were in place, those
+three benches were run again at the four points with ``signoff sim`` (a copy of the
+configuration with bench/crossings.toml appended, as ``make crossings`` makes it) on the
+circuits of commit f8357f5 on 2026-12-25, with the OTA and CMFB extracted. Every row held, and
+done was 1 at every point.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Figure
+     - ss_cold_high
+     - ff_hot_low
+     - ss_passive_fast
+     - ff_passive_slow
+   * - output_cm (mV, within 15)
+     - 1.69
+     - 2.55
+     - 3.18
+     - 1.07
+   * - test_mode (done)
+     - 1
+     - 1
+     - 1
+     - 1
+   * - testmode_readings (mV, at most 5)
+     - 0.21
+     - 0.53
+     - 0.79
+     - 0.15
+   * - testmode_levels (mV, at most 25)
+     - 8.45
+     - 7.74
+     - 6.85
+     - 9.02
+   * - test_pin_cm (mV, stretch, within 5)
+     - -2.46
+     - -2.19
+     - -2.33
+     - -2.42
+   * - model_agreement (mV, at most 1)
+     - 0.009
+     - 0.097
+     - 0.185
+     - 0.006
+   * - thd (dBc, stretch, at most -70)
+     - -98.9
+     - -87.4
+     - -84.8
+     - -99.4

@@ -145,3 +145,44 @@ Output common mode after each input sign
    to 0.14 mV off. A sample whose first step is under 30 uV is taken as settled, which is wrong
    by under 4 uV. The 300-seed figures of make mismatch were made with the two-cycle figure and
    have not been run again.
+
+Sequencer bench that let slips through
+   The first sequencer bench checked the six test-pin readings at the ends of their windows,
+   DONE, and the clearing of the outputs. Of 27 slips tried on copies of the RTL with a stub
+   model that ignored HOLD, 9 passed it: HOLD or TSEL one cycle late, OUTP left on the pin
+   for the first OUTN cycle, TSEL at 11 for a cycle, the next configuration a cycle late, CFG
+   dropped during the OUTN window, DONE raised early, and a synchroniser cleared by RST_N
+   alone. Readings look only at the last instant of each window, and the inputs-shorted
+   configuration reads 1.2 V on both outputs. The bench now also compares every output with
+   the schedule after each PHI2 edge, and all 27 slips fail it. Its reset also started with
+   RST_N already low at time zero, an edge that Icarus never sees, so the outputs stayed
+   unknown until the first clock edge. RST_N and TEST now start unknown and are driven low
+   1 ns later, as the reset test does.
+
+Model gain 0.2 mV above the transistors
+   The first model took the feedback capacitance from the sampler alone and read 1.19936 V
+   200 ns into the +FS phase 2 at tt, 0.21 mV above the transistor stage (1.19915 V). XP and
+   XN of the step run held the input that the open-loop run predicts, but the differential
+   charge on them had moved by 0.15 fC between the end of phase 1 and the sampling instant.
+   The output moves the OTA's folding nodes, and with them the charge on the input gates, by
+   about 0.12 fF a side, which acts as feedback capacitance beside Cf. The model bench now
+   reads the feedback capacitance as charge on XP per output volt from the sampler and the
+   OTA gates together, at the centre and at both swing ends.
+
+Gain against output level in the model
+   A gain curve quadratic in 1/A through the open-loop gains at the centre and the swing ends
+   put the input that holds the full-scale output 9% too high at ss_hot (229.5 against
+   210.1 uV), and the model read 0.11 mV below the transistors there. The OTA keeps its gain
+   over most of the swing and loses it near the ends. The curve is now quartic in 1/A and also
+   meets the static input that holds each swing end, from the operating point of the same
+   open-loop copies. A residual of 0.094 mV at ss_hot is not explained: the measured
+   output-to-gate capacitance predicts twice the charge change on XP and XN that the
+   transistor step shows.
+
+Operating point of the model's block runs at ss_cold
+   With the KLU solver the operating point of the open-loop copies failed at ss_cold in gmin
+   and source stepping, and ngspice fell back to a transient operating point that left the
+   outputs near 0.3 V and the gain at 47 dB. Only a common-mode crossover that could not be
+   found showed it. The block decks now use the default solver, and the model bench fails on
+   a transient operating point and on any open-loop copy whose output misses its target by
+   more than 10 mV.

@@ -191,7 +191,9 @@ the 300-seed ones.
 `make crossings` runs every bench once at four points inside the specified ranges that no
 locked corner covers: ss at 3.6 V and -40 C, ff at 2.7 V and 125 C, ss with the bcs passives
 at 2.7 V and 125 C, and ff with the wcs passives at 3.6 V and -40 C. doc/crossings.rst holds
-the results with the run that made them.
+the results with the run that made them. The testmode, stage_cm and model benches were run
+there again after the sequencer, the four-cycle stage_cm bench and the model came in, and every
+row held.
 
 ## Getting started
 
@@ -264,10 +266,12 @@ startup benches into figures, and tests/ holds the tests of every script.
 ## CI time
 
 `make signoff` of commit bab40a0 took 17 min 21 s of wall time and 7,578 CPU seconds on this
-8-core machine, with both configurations side by side (signoff/core.toml finished within
-2 minutes). CLEAN_CLONE_RUN The longest single run was testmode at ss_cold, 351 s. The 300-seed,
-crossing and plot targets are not part of CI. The heaviest benches of the run of commit
-bab40a0 were
+8-core machine, with both configurations side by side (signoff/core.toml finished within 2
+minutes). A whole `.ci/run` of commit f8357f5 in a fresh clone, with an empty HOME and the
+shared folder beside it, then took 18 min 40 s and 7,910 CPU seconds on the same machine, with
+the same figures to the last printed digit and both configurations at SIGNOFF PASS. The longest
+single run was testmode at ss_cold, 351 s. The 300-seed, crossing and plot targets are not part
+of CI. The heaviest benches of the run of commit bab40a0 were
 
 | Bench | Runs | Seconds |
 |---|---|---|
