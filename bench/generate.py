@@ -13,6 +13,9 @@ PERIOD = 500
 TEST_EDGE = 245
 PASS_MV = 40
 
+# expected level of each reading: inputs shorted, then the positive and the negative step
+EXPECTED = [("p0", 1.2), ("n0", 1.2), ("p1", 1.8), ("n1", 0.6), ("p2", 0.6), ("n2", 1.8)]
+
 
 def wrap(points, width=90):
     lines, line = [], ""
@@ -69,6 +72,12 @@ echo "vid vod" > inl.dat
 .endc
 .end
 """
+
+
+def differences(name, pairs):
+    lines = [f"let {name} = vector({len(pairs)})"]
+    lines += [f"let {name}[{index}] = abs({a} - {b})" for index, (a, b) in enumerate(pairs)]
+    return "\n".join(lines)
 
 
 def testmode_deck():
@@ -148,32 +157,14 @@ meas tran done_after min v(DONE) from={ends[0]}n to={ends[1]}n
 let cm_error_mv = 1e3*((tout_p0 + tout_n0)/2 - (voc_p0 + voc_n0)/2)
 
 * every reading against its own output, and the outputs against the expected levels
-let rd = vector(6)
-let rd[0] = abs(tout_p0 - out_p0)
-let rd[1] = abs(tout_n0 - out_n0)
-let rd[2] = abs(tout_p1 - out_p1)
-let rd[3] = abs(tout_n1 - out_n1)
-let rd[4] = abs(tout_p2 - out_p2)
-let rd[5] = abs(tout_n2 - out_n2)
-let lv = vector(6)
-let lv[0] = abs(out_p0 - 1.2)
-let lv[1] = abs(out_n0 - 1.2)
-let lv[2] = abs(out_p1 - 1.8)
-let lv[3] = abs(out_n1 - 0.6)
-let lv[4] = abs(out_p2 - 0.6)
-let lv[5] = abs(out_n2 - 1.8)
+{differences("rd", [(f"tout_{reading}", f"out_{reading}") for reading, _ in EXPECTED])}
+{differences("lv", [(f"out_{reading}", level) for reading, level in EXPECTED])}
 let reading_error_mv = 1e3*vecmax(rd)
 let level_error_mv = 1e3*vecmax(lv)
 
 * a reading passes within {PASS_MV} mV of its level: the 25 mV allowed on the held output and
 * 15 mV for the test-pin load, which lowers a 1.8 V reading by up to 0.7%
-let tp = vector(6)
-let tp[0] = abs(tout_p0 - 1.2)
-let tp[1] = abs(tout_n0 - 1.2)
-let tp[2] = abs(tout_p1 - 1.8)
-let tp[3] = abs(tout_n1 - 0.6)
-let tp[4] = abs(tout_p2 - 0.6)
-let tp[5] = abs(tout_n2 - 1.8)
+{differences("tp", [(f"tout_{reading}", level) for reading, level in EXPECTED])}
 let pin_error_mv = 1e3*vecmax(tp)
 let done = (done_before lt 0.2) * (done_after gt 0.9) * (pin_error_mv lt {PASS_MV})
 print tout_p0 tout_n0 tout_p1 tout_n1 tout_p2 tout_n2
