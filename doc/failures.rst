@@ -186,3 +186,11 @@ Operating point of the model's block runs at ss_cold
    found showed it. The block decks now use the default solver, and the model bench fails on
    a transient operating point and on any open-loop copy whose output misses its target by
    more than 10 mV.
+
+Sequencer flow
+   The platform's own track file for this PDK gives Metal1 a vertical pitch of 0.48 um and a
+   horizontal one of 0.42 um, the wrong way round for the standard cells, so flow/tracks.tcl
+   replaces it with 0.48 um across and 0.42 um up on Metal1 to Metal5. With a hold margin of
+   0.2 ns the flow added 23 hold buffers. The margin is now 0.05 ns, above the 25 ps by which
+   the flow's last slack and sign-off's have been seen to differ, and the routed block has 91
+   cells, one of them a hold buffer.
