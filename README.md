@@ -267,11 +267,12 @@ startup benches into figures, and tests/ holds the tests of every script.
 
 `make signoff` of commit bab40a0 took 17 min 21 s of wall time and 7,578 CPU seconds on this
 8-core machine, with both configurations side by side (signoff/core.toml finished within 2
-minutes). A whole `.ci/run` of commit f8357f5 in a fresh clone, with an empty HOME and the
-shared folder beside it, then took 18 min 40 s and 7,910 CPU seconds on the same machine, with
-the same figures to the last printed digit and both configurations at SIGNOFF PASS. The longest
-single run was testmode at ss_cold, 351 s. The 300-seed, crossing and plot targets are not part
-of CI. The heaviest benches of the run of commit bab40a0 were
+minutes). Whole `.ci/run` runs in a fresh clone, with an empty HOME and the shared folder
+beside it, then took 18 min 40 s (7,910 CPU seconds) for commit f8357f5, 19 min 7 s (8,017 CPU
+seconds) for 531a96a and 16 min 59 s (7,193 CPU seconds) for 8493f5c on the same machine, each
+with the same figures to the last printed digit and both configurations at SIGNOFF PASS. The
+longest single run was testmode at ss_cold, 351 s. The 300-seed, crossing and plot targets are
+not part of CI. The heaviest benches of the run of commit bab40a0 were
 
 | Bench | Runs | Seconds |
 |---|---|---|
