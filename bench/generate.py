@@ -30,24 +30,30 @@ def wrap(points, width=90):
 
 
 def staircase(sign):
-    points = [f"0 {1.2 + sign * LEVELS[0] / 2:.4f}"]
+    def level(k):
+        value = sign * LEVELS[k]
+        return f"{{1.2 {'-' if value < 0 else '+'} {abs(value):.4f}/gain}}"
+
+    points = [f"0 {level(0)}"]
     for k in range(1, len(LEVELS)):
         change = 300 + 500 * (k - 1)
-        points.append(f"{change}n {1.2 + sign * LEVELS[k - 1] / 2:.4f}")
-        points.append(f"{change + 1}n {1.2 + sign * LEVELS[k] / 2:.4f}")
+        points.append(f"{change}n {level(k - 1)}")
+        points.append(f"{change + 1}n {level(k)}")
     return wrap(points)
 
 
 def inl_deck():
     measures = "\n".join(f"meas tran vod{k} find vod at={445.5 + 500 * k:g}n" for k in range(17))
-    rows = "\n".join(f'echo "{LEVELS[k]:.4f} $&vod{k}" >> inl.dat' for k in range(17))
+    rows = "\n".join(f'let vid{k} = {2 * LEVELS[k]:.4f}/gain_set\necho "$&vid{k} $&vod{k}" >> inl.dat'
+                     for k in range(17))
     return f"""anafold inl: 17-level staircase over the 2.4 Vpp differential output
 * typed out by bench/generate.py
 .include $ROOT/bench/rig.inc
 
-* -0.6 V to +0.6 V differential in 75 mV steps, one level a cycle, changed during phase 2
+* -1.2 V to +1.2 V over the gain, differential, in 17 steps, one level a cycle, changed during phase 2
 vinp INP0 0 PWL({staircase(1)})
 vinn INN0 0 PWL({staircase(-1)})
+.csparam gain_set = {{gain}}
 
 vphi1 PHI1S 0 PULSE({{dvdd}} 0 240n 1n 1n 254n 500n)
 vphi2 PHI2S 0 PULSE(0 {{dvdd}} 245n 1n 1n 244n 500n)

@@ -2,17 +2,30 @@ anafold inl: 17-level staircase over the 2.4 Vpp differential output
 * typed out by bench/generate.py
 .include $ROOT/bench/rig.inc
 
-* -0.6 V to +0.6 V differential in 75 mV steps, one level a cycle, changed during phase 2
-vinp INP0 0 PWL(0 0.9000 300n 0.9000 301n 0.9375 800n 0.9375 801n 0.9750 1300n 0.9750 1301n 1.0125
-+ 1800n 1.0125 1801n 1.0500 2300n 1.0500 2301n 1.0875 2800n 1.0875 2801n 1.1250 3300n 1.1250
-+ 3301n 1.1625 3800n 1.1625 3801n 1.2000 4300n 1.2000 4301n 1.2375 4800n 1.2375 4801n 1.2750
-+ 5300n 1.2750 5301n 1.3125 5800n 1.3125 5801n 1.3500 6300n 1.3500 6301n 1.3875 6800n 1.3875
-+ 6801n 1.4250 7300n 1.4250 7301n 1.4625 7800n 1.4625 7801n 1.5000)
-vinn INN0 0 PWL(0 1.5000 300n 1.5000 301n 1.4625 800n 1.4625 801n 1.4250 1300n 1.4250 1301n 1.3875
-+ 1800n 1.3875 1801n 1.3500 2300n 1.3500 2301n 1.3125 2800n 1.3125 2801n 1.2750 3300n 1.2750
-+ 3301n 1.2375 3800n 1.2375 3801n 1.2000 4300n 1.2000 4301n 1.1625 4800n 1.1625 4801n 1.1250
-+ 5300n 1.1250 5301n 1.0875 5800n 1.0875 5801n 1.0500 6300n 1.0500 6301n 1.0125 6800n 1.0125
-+ 6801n 0.9750 7300n 0.9750 7301n 0.9375 7800n 0.9375 7801n 0.9000)
+* -1.2 V to +1.2 V over the gain, differential, in 17 steps, one level a cycle, changed during phase 2
+vinp INP0 0 PWL(0 {1.2 - 0.6000/gain} 300n {1.2 - 0.6000/gain} 301n {1.2 - 0.5250/gain}
++ 800n {1.2 - 0.5250/gain} 801n {1.2 - 0.4500/gain} 1300n {1.2 - 0.4500/gain}
++ 1301n {1.2 - 0.3750/gain} 1800n {1.2 - 0.3750/gain} 1801n {1.2 - 0.3000/gain}
++ 2300n {1.2 - 0.3000/gain} 2301n {1.2 - 0.2250/gain} 2800n {1.2 - 0.2250/gain}
++ 2801n {1.2 - 0.1500/gain} 3300n {1.2 - 0.1500/gain} 3301n {1.2 - 0.0750/gain}
++ 3800n {1.2 - 0.0750/gain} 3801n {1.2 + 0.0000/gain} 4300n {1.2 + 0.0000/gain}
++ 4301n {1.2 + 0.0750/gain} 4800n {1.2 + 0.0750/gain} 4801n {1.2 + 0.1500/gain}
++ 5300n {1.2 + 0.1500/gain} 5301n {1.2 + 0.2250/gain} 5800n {1.2 + 0.2250/gain}
++ 5801n {1.2 + 0.3000/gain} 6300n {1.2 + 0.3000/gain} 6301n {1.2 + 0.3750/gain}
++ 6800n {1.2 + 0.3750/gain} 6801n {1.2 + 0.4500/gain} 7300n {1.2 + 0.4500/gain}
++ 7301n {1.2 + 0.5250/gain} 7800n {1.2 + 0.5250/gain} 7801n {1.2 + 0.6000/gain})
+vinn INN0 0 PWL(0 {1.2 + 0.6000/gain} 300n {1.2 + 0.6000/gain} 301n {1.2 + 0.5250/gain}
++ 800n {1.2 + 0.5250/gain} 801n {1.2 + 0.4500/gain} 1300n {1.2 + 0.4500/gain}
++ 1301n {1.2 + 0.3750/gain} 1800n {1.2 + 0.3750/gain} 1801n {1.2 + 0.3000/gain}
++ 2300n {1.2 + 0.3000/gain} 2301n {1.2 + 0.2250/gain} 2800n {1.2 + 0.2250/gain}
++ 2801n {1.2 + 0.1500/gain} 3300n {1.2 + 0.1500/gain} 3301n {1.2 + 0.0750/gain}
++ 3800n {1.2 + 0.0750/gain} 3801n {1.2 + 0.0000/gain} 4300n {1.2 + 0.0000/gain}
++ 4301n {1.2 - 0.0750/gain} 4800n {1.2 - 0.0750/gain} 4801n {1.2 - 0.1500/gain}
++ 5300n {1.2 - 0.1500/gain} 5301n {1.2 - 0.2250/gain} 5800n {1.2 - 0.2250/gain}
++ 5801n {1.2 - 0.3000/gain} 6300n {1.2 - 0.3000/gain} 6301n {1.2 - 0.3750/gain}
++ 6800n {1.2 - 0.3750/gain} 6801n {1.2 - 0.4500/gain} 7300n {1.2 - 0.4500/gain}
++ 7301n {1.2 - 0.5250/gain} 7800n {1.2 - 0.5250/gain} 7801n {1.2 - 0.6000/gain})
+.csparam gain_set = {gain}
 
 vphi1 PHI1S 0 PULSE({dvdd} 0 240n 1n 1n 254n 500n)
 vphi2 PHI2S 0 PULSE(0 {dvdd} 245n 1n 1n 244n 500n)
@@ -49,22 +62,39 @@ meas tran vod14 find vod at=7445.5n
 meas tran vod15 find vod at=7945.5n
 meas tran vod16 find vod at=8445.5n
 echo "vid vod" > inl.dat
-echo "-0.6000 $&vod0" >> inl.dat
-echo "-0.5250 $&vod1" >> inl.dat
-echo "-0.4500 $&vod2" >> inl.dat
-echo "-0.3750 $&vod3" >> inl.dat
-echo "-0.3000 $&vod4" >> inl.dat
-echo "-0.2250 $&vod5" >> inl.dat
-echo "-0.1500 $&vod6" >> inl.dat
-echo "-0.0750 $&vod7" >> inl.dat
-echo "0.0000 $&vod8" >> inl.dat
-echo "0.0750 $&vod9" >> inl.dat
-echo "0.1500 $&vod10" >> inl.dat
-echo "0.2250 $&vod11" >> inl.dat
-echo "0.3000 $&vod12" >> inl.dat
-echo "0.3750 $&vod13" >> inl.dat
-echo "0.4500 $&vod14" >> inl.dat
-echo "0.5250 $&vod15" >> inl.dat
-echo "0.6000 $&vod16" >> inl.dat
+let vid0 = -1.2000/gain_set
+echo "$&vid0 $&vod0" >> inl.dat
+let vid1 = -1.0500/gain_set
+echo "$&vid1 $&vod1" >> inl.dat
+let vid2 = -0.9000/gain_set
+echo "$&vid2 $&vod2" >> inl.dat
+let vid3 = -0.7500/gain_set
+echo "$&vid3 $&vod3" >> inl.dat
+let vid4 = -0.6000/gain_set
+echo "$&vid4 $&vod4" >> inl.dat
+let vid5 = -0.4500/gain_set
+echo "$&vid5 $&vod5" >> inl.dat
+let vid6 = -0.3000/gain_set
+echo "$&vid6 $&vod6" >> inl.dat
+let vid7 = -0.1500/gain_set
+echo "$&vid7 $&vod7" >> inl.dat
+let vid8 = 0.0000/gain_set
+echo "$&vid8 $&vod8" >> inl.dat
+let vid9 = 0.1500/gain_set
+echo "$&vid9 $&vod9" >> inl.dat
+let vid10 = 0.3000/gain_set
+echo "$&vid10 $&vod10" >> inl.dat
+let vid11 = 0.4500/gain_set
+echo "$&vid11 $&vod11" >> inl.dat
+let vid12 = 0.6000/gain_set
+echo "$&vid12 $&vod12" >> inl.dat
+let vid13 = 0.7500/gain_set
+echo "$&vid13 $&vod13" >> inl.dat
+let vid14 = 0.9000/gain_set
+echo "$&vid14 $&vod14" >> inl.dat
+let vid15 = 1.0500/gain_set
+echo "$&vid15 $&vod15" >> inl.dat
+let vid16 = 1.2000/gain_set
+echo "$&vid16 $&vod16" >> inl.dat
 .endc
 .end

@@ -29,9 +29,9 @@ rng ENF XN 100meg noisy=0
 rfg EFF VCMFB 100meg noisy=0
 
 * charge on each OTA input node over Cf, noiseless: (Cs (X - B) + Cf (X - F) + Cp X) / Cf,
-* with Cs 2 pF, Cf 1 pF and the 0.35 pF input-node budget for Cp
-eqp QP 0 VOL = '2*(v(XP) - v(xs.bp)) + (v(XP) - v(xs.fp)) + 0.35*v(XP)'
-eqn QN 0 VOL = '2*(v(XN) - v(xs.bn)) + (v(XN) - v(xs.fn)) + 0.35*v(XN)'
+* with Cs 2 pF (group C), Cf 1 pF (groups A and B) and the 0.35 pF input-node budget for Cp
+eqp QP 0 VOL = '2*(v(XP) - v(xs.pc)) + 0.75*(v(XP) - v(xs.pa)) + 0.25*(v(XP) - v(xs.pb)) + 0.35*v(XP)'
+eqn QN 0 VOL = '2*(v(XN) - v(xs.nc)) + 0.75*(v(XN) - v(xs.na)) + 0.25*(v(XN) - v(xs.nb)) + 0.35*v(XN)'
 .ends
 
 vlo LO 0 0

@@ -3,6 +3,7 @@ anafold offset: inputs shorted to VCMO, output offset referred to the input
 
 vinp INP0 0 1.2
 vinn INN0 0 1.2
+.csparam gain_set = {gain}
 
 vphi1 PHI1S 0 PULSE({dvdd} 0 240n 1n 1n 254n 500n)
 vphi2 PHI2S 0 PULSE(0 {dvdd} 245n 1n 1n 244n 500n)
@@ -23,8 +24,7 @@ tran 1n 500n
 let vod = v(OUTP) - v(OUTN)
 meas tran vodos find vod at=445.5n
 
-* the stage gain is two
-let vos_mv = vodos/2*1e3
+let vos_mv = vodos/gain_set*1e3
 print vos_mv
 .endc
 .end

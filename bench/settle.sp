@@ -1,9 +1,11 @@
 anafold settle: -FS to +FS and +FS to -FS between samples, each amplification held 1.245 us
 .include $ROOT/bench/rig.inc
 
-* -0.6 V sampled first, +0.6 V next, then -0.6 V
-vinp INP0 0 PWL(0 0.9 300n 0.9 301n 1.5 1000n 1.5 1001n 0.9)
-vinn INN0 0 PWL(0 1.5 300n 1.5 301n 0.9 1000n 0.9 1001n 1.5)
+* -1.2 V over the gain sampled first, then the positive and again the negative full scale
+vinp INP0 0 PWL(0 {1.2 - 0.6/gain} 300n {1.2 - 0.6/gain} 301n {1.2 + 0.6/gain} 1000n {1.2 + 0.6/gain}
++ 1001n {1.2 - 0.6/gain})
+vinn INN0 0 PWL(0 {1.2 + 0.6/gain} 300n {1.2 + 0.6/gain} 301n {1.2 - 0.6/gain} 1000n {1.2 - 0.6/gain}
++ 1001n {1.2 + 0.6/gain})
 
 * one normal cycle, then two cycles whose PHI2 is held long to read the final value
 vphi1 PHI1S 0 PWL(0 {dvdd} 240n {dvdd} 241n 0 495n 0 496n {dvdd} 740n {dvdd} 741n 0

@@ -1,9 +1,12 @@
-anafold stage: four input levels, sampled output against twice the input
+anafold stage: four input levels, sampled output against the gain times the input
 .include $ROOT/bench/rig.inc
 
-* differential input -0.6, -0.2, 0.2, 0.6 V, changed during phase 2
-vinp INP0 0 PWL(0 0.9 300n 0.9 301n 1.1 800n 1.1 801n 1.3 1300n 1.3 1301n 1.5)
-vinn INN0 0 PWL(0 1.5 300n 1.5 301n 1.3 800n 1.3 801n 1.1 1300n 1.1 1301n 0.9)
+* differential input -1.2, -0.4, 0.4, 1.2 V over the gain, changed during phase 2
+vinp INP0 0 PWL(0 {1.2 - 0.6/gain} 300n {1.2 - 0.6/gain} 301n {1.2 - 0.2/gain} 800n {1.2 - 0.2/gain}
++ 801n {1.2 + 0.2/gain} 1300n {1.2 + 0.2/gain} 1301n {1.2 + 0.6/gain})
+vinn INN0 0 PWL(0 {1.2 + 0.6/gain} 300n {1.2 + 0.6/gain} 301n {1.2 + 0.2/gain} 800n {1.2 + 0.2/gain}
++ 801n {1.2 - 0.2/gain} 1300n {1.2 - 0.2/gain} 1301n {1.2 - 0.6/gain})
+.csparam gain_set = {gain}
 
 * 2 MHz clocks at DVDD levels with 4 ns gaps at the pins, normal operation
 vphi1 PHI1S 0 PULSE({dvdd} 0 240n 1n 1n 254n 500n)
@@ -31,11 +34,15 @@ meas tran vod2 find vod at=1445.5n
 meas tran vod3 find vod at=1945.5n
 meas tran iavg avg i(vdd) from=0 to=2u
 let idd_ma = -iavg*1e3
-echo "vid vod" > stage.dat
-echo "-0.6 $&vod0" >> stage.dat
-echo "-0.2 $&vod1" >> stage.dat
-echo "0.2 $&vod2" >> stage.dat
-echo "0.6 $&vod3" >> stage.dat
+let vid0 = -1.2/gain_set
+let vid1 = -0.4/gain_set
+let vid2 = 0.4/gain_set
+let vid3 = 1.2/gain_set
+echo "vid vod gain" > stage.dat
+echo "$&vid0 $&vod0 $&gain_set" >> stage.dat
+echo "$&vid1 $&vod1 $&gain_set" >> stage.dat
+echo "$&vid2 $&vod2 $&gain_set" >> stage.dat
+echo "$&vid3 $&vod3 $&gain_set" >> stage.dat
 print idd_ma
 
 * waveform for the plot of the stage transient

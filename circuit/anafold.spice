@@ -1,4 +1,5 @@
 .subckt anafold VDD VSS DVDD INP INN VCMO VREF OUTP OUTN TOUT PHI1 PHI2 CFG0 CFG1 TSEL0 TSEL1 HOLD
++ GAIN0 GAIN1 CDS
 
 * level shifters
 XL1 DVDD VDD VSS PHI1 PHI1H PHI1HB lshift
@@ -8,14 +9,21 @@ XL4 DVDD VDD VSS CFG1 CFG1H CFG1HB lshift
 XL5 DVDD VDD VSS TSEL0 TSEL0H TSEL0HB lshift
 XL6 DVDD VDD VSS TSEL1 TSEL1H TSEL1HB lshift
 XL7 DVDD VDD VSS HOLD HOLDH HOLDHB lshift
+XL8 DVDD VDD VSS GAIN0 GAIN0H GAIN0HB lshift
+XL9 DVDD VDD VSS GAIN1 GAIN1H GAIN1HB lshift
+XL10 DVDD VDD VSS CDS CDSH CDSHB lshift
 
-XCTL VDD VSS PHI1H PHI2H CFG0H CFG1H TSEL0H TSEL1H HOLDH P1E P1EB P2 P2B
-+ SIP SIPB SCP SCPB SRP SRPB SIN SINB SCN SCNB SRN SRNB SP SPB SN SNB control
+XCTL VDD VSS PHI1H PHI2H CFG0H CFG1H TSEL0H TSEL1H HOLDH GAIN0H GAIN1H CDSH P1E P1EB P2 P2B
++ P1C P1CB P1O P1OB BO BOB BC BCB CO COB CC CCB
++ SIP SIPB SCP SCPB SRP SRPB SIN SINB SCN SCNB SRN SRNB
++ FIP FIPB FCP FCPB FRP FRPB FIN FINB FCN FCNB FRN FRNB SP SPB SN SNB control
 
 XBIAS VDD VSS VBT VK1 VK2 VBN bias
 
-XSMP VDD VSS INP INN VREF VCMO XP XN OUTP OUTN BP BN FP FN P1E P1EB P2 P2B
-+ SIP SIPB SCP SCPB SRP SRPB SIN SINB SCN SCNB SRN SRNB sampler
+XSMP VDD VSS INP INN VREF VCMO XP XN OUTP OUTN PA PB PC NA NB NC
++ P1C P1CB P1O P1OB P2 P2B BO BOB BC BCB CO COB CC CCB
++ SIP SIPB SCP SCPB SRP SRPB SIN SINB SCN SCNB SRN SRNB
++ FIP FIPB FCP FCPB FRP FRPB FIN FINB FCN FCNB FRN FRNB sampler
 
 XOTA VDD VSS XP XN OUTP OUTN VCMFB VBT VK1 VK2 VBN ota
 

@@ -27,9 +27,9 @@ XS5P HN P2B OUTN VDD sg13_hv_pmos w=2u l=0.45u
 XS6P X P2B VCMFB VDD sg13_hv_pmos w=0.5u l=0.45u
 
 * VB replica of one OTA half at one sixth of its current
-XR0 RT VBT VDD VDD sg13_hv_pmos w=10u l=1u ng=1 ; 10 uA, tail share of one input device
+XR0 RT VBT VDD VDD sg13_hv_pmos w=10u l=1u ng=1 ; 12.8 uA at tt, tail share of one input device
 XR1 RF VCMO RT VDD sg13_hv_pmos w=40u l=0.5u ng=4 ; input device at VCMO, pair density
-XR9 RF VBN VSS VSS sg13_hv_nmos w=64u l=4u ng=4 ; 24 uA, sink density, 256 um2 for VB sigma
+XR9 RF VBN VSS VSS sg13_hv_nmos w=64u l=4u ng=4 ; 31 uA, sink density, 256 um2 for VB sigma
 XR7 VB VK2 RF VSS sg13_hv_nmos w=26.7u l=1u ng=3 ; nmos cascode at OTA density
 XR5 VB VK1 RT3 VDD sg13_hv_pmos w=13.3u l=0.5u ng=2 ; pmos cascode at OTA density
 XR3 RT3 VB VDD VDD sg13_hv_pmos w=26.7u l=2u ng=3 ; diode top source gives VB, 53 um2

@@ -9,6 +9,12 @@ IHP SG13G2. It drives the 10-bit, 2 MS/s SAR converter of a microcontroller and 
 common mode at VCMO. Every analog device is an sg13_hv transistor, a cap_cmim capacitor or an
 rppd resistor. A test mode routes either output to one pin for a wafer-sort tester.
 
+This edition describes the stage of commit bab40a0, before the gains of one and four, CDS and
+the 30% larger bias reference came in. Its pin table lacks GAIN0, GAIN1 and CDS (tie them low
+for the stage described here), and its characteristics have not been made again on the
+present circuit, whose figures are in the README (the larger bias reference raises the supply
+current at tt from 0.36 to 0.46 mA and shortens the settling at ss_cold from 138 to 116 ns).
+
 Block diagram
 -------------
 

@@ -181,3 +181,65 @@ and the remaining plan was reviewed once more. Cases R10 to R15 came from that r
      - The input-node parasitic stays within its 0.35 pF budget in the drawn cells, and the
        phase-1 and phase-2 parts are printed.
      - noise on the extracted cells, with vn_phase1_uv and vn_phase2_uv in the README
+
+The modes (gains of one and four, and CDS) were reviewed in the same way before they were
+built, together with a SAR client whose DAC keeps its charge between samples, which a run of
+the extracted core had shown. The specification sets no limit for the modes, so the rows that
+cover them are rows of the project's own configuration.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 8 25 17
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R16
+     - With CDS the OTA noise of the unity-gain phase 1 is frozen on XP with the switches'
+       kT/C and reaches the output multiplied by (Cs + Cf + Cp) / Cf, as the offset would:
+       about 160 to 190 uV at the input at a gain of two and 125 C, against a planned
+       150 uV.
+     - high
+     - Input-referred noise of at most 150 uV without CDS and 200 uV with CDS in every gain.
+       The phase-1 loop is taken with the SAR's DAC off the outputs, as a SAR that converts in
+       phase 1 has it.
+     - noise_modes and noise_cds at the 125 C corners, with the phase-1 and phase-2 parts
+       printed
+   * - R17
+     - GAIN changed from 00 to 01 100 ns into a phase 2 moves group B from the feedback path
+       to VCMO, so that sample reads a gain of 2.67, and a CDS edge late in phase 1 stores
+       only part of the offset.
+     - low
+     - Control registers GAIN and CDS once a cycle, at the end of phase 2, so a change takes
+       effect from the next whole cycle.
+     - mode_change (the sample of that phase at the old gain, the next at the new one);
+       the control bench's mode-change checks
+   * - R18
+     - At a gain of four an input at 3.6 V steps the whole 3 pF by -2.4 V at the phase-2
+       edge while only 0.75 pF couples XP to the output, so XP falls to about -0.94 V and
+       the junctions on XP inject charge beside the input pair.
+     - low
+     - The input range is VCMO plus and minus 0.6 V / G on each input. Substrate ties ring
+       the junctions on XP and XN once the sampler is drawn, and an over-range sample must
+       leave the next one unharmed.
+     - not yet covered: the over-range case joins the crossing runs with the drawn sampler
+   * - R19
+     - With VREF fixed at 1.8 V a test-mode run at a gain of four asks for a 2.4 V
+       differential step, the held readings clip, and the gain from their difference reads
+       about 3.
+     - low
+     - The benches take VREF = VCMO + 1.2 V / G (2.4, 1.8 and 1.5 V), as the tester sets it.
+     - every whole-stage bench (the rig sets VREF from the gain); the test-mode run at a gain
+       of four is not yet built
+   * - R20
+     - A SAR DAC that is not reset hands its 2 pF back at the start of each phase 2 still
+       holding the previous sample, so the outputs start near 0.6 and 1.8 V and settling at
+       ss_cold grew from 138 to 171 ns at a gain of two on the extracted core, and about
+       200 ns at a gain of four.
+     - medium
+     - A SAR client bench, and the bias reference raised so that the slew current grows
+       about 30% at every corner with the gain at the swing ends kept at 66 dB.
+     - settling_sar at gains two and four, settling_sar_cds, gain_swing_high and
+       gain_swing_low

@@ -194,3 +194,37 @@ Sequencer flow
    0.2 ns the flow added 23 hold buffers. The margin is now 0.05 ns, above the 25 ps by which
    the flow's last slack and sign-off's have been seen to differ, and the routed block has 91
    cells, one of them a hold buffer.
+
+Settling with a SAR client at a gain of four
+   With the SAR client of bench/settle_sar.sp, whose DAC comes back at the start of each
+   phase 2 still holding the previous sample, the first cut of the modes settled in 201.8 ns
+   at ss_cold at a gain of four and 181.4 ns at a gain of two (schematic sampler and control,
+   extracted core, signoff sim of settle_sar at the four corners). The outputs start phase 2
+   near the previous full-scale level, so the OTA slews the whole 2.4 V back. The rppd of the
+   bias core is now 33.7 um long in place of 39.5 um, which raises every OTA current by about
+   30% (tail 108 uA in place of 83 uA at ss_cold). The triode devices of the cascode bias were
+   widened so that the sinks and top sources keep their margin above saturation. Settling with
+   the client then took 165.8 and 147.9 ns at ss_cold, the gain at the swing ends fell from
+   69.4 to 68.3 dB at ff_hot, and the supply current at tt rose from 0.36 to 0.46 mA.
+
+Track clock of the SAR client
+   With the client's track switch driven exactly on PHI2, the switch opened before the stage's
+   own phase 2 ended, about 2 to 5 ns after the pin, and its charge kick landed in the window
+   that scripts/post.py averages for the final value. The script refused the run at ss_cold
+   because the output still moved there. The track clock now follows PHI2 3 ns late, about the
+   stage's phase-2 delay, as a SAR clocked from the same phase would.
+
+CFG0 driven twice in control
+   The buffer of the CFG decode drove a net named cfg0, which ngspice takes for the port CFG0
+   because it ignores case. The buffer and the input inverter of the decode then formed a
+   latch on CFG0 that the level shifter had to overpower at every change. Every decode check
+   passed, so only a review of the netlist found it, while the mode decode was added. The
+   buffer now drives its own net, cfg0d.
+
+Simulation time of the modes
+   The mode register, the switch drivers of groups A, B and C and their busy detectors take
+   control from 214 to 508 transistors, and the whole stage from 590 to 950 with the
+   extracted OTA. One whole-stage clock cycle of the offset bench at tt took 42 s in place of
+   20 s (signoff sim with ngspice's rusage, extracted core). The bench lengths and sample
+   counts of the specification's rows were kept, and the costly mode rows run at their worst
+   corners where a reason allows it.

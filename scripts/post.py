@@ -254,16 +254,19 @@ def inl(folder):
 
 def stage(folder):
     name = "stage.dat"
-    table = read_table(folder, name, ["vid", "vod"], 2)
-    vid, vod = table["vid"], table["vod"]
+    table = read_table(folder, name, ["vid", "vod", "gain"], 2)
+    vid, vod, gain = table["vid"], table["vod"], table["gain"]
+    if np.any(gain != gain[0]) or gain[0] <= 0:
+        raise MeasurementError(f"{name}: the gain column must hold one positive value")
+    gain = gain[0]
     spread = vid - vid.mean()
     if not np.any(spread):
         raise MeasurementError(f"{name}: vid has a single value, so no slope")
 
     slope = np.sum(spread * (vod - vod.mean())) / np.sum(spread**2)
     return {
-        "function_pct": np.max(np.abs(vod - 2 * vid)) / FULL_SCALE * 100,
-        "gain_error_pct": (slope / 2 - 1) * 100,
+        "function_pct": np.max(np.abs(vod - gain * vid)) / FULL_SCALE * 100,
+        "gain_error_pct": (slope / gain - 1) * 100,
     }
 
 

@@ -299,20 +299,39 @@ def test_inl_duplicate_levels(tmp_path):
         post.inl(tmp_path)
 
 
-@pytest.mark.parametrize("gain, offset, function", [
-    (-0.004, 0.002, 0.0068 / 2.4 * 100),
-    (0.003, -0.001, 0.0046 / 2.4 * 100),
+@pytest.mark.parametrize("ideal, error, offset, function", [
+    (2, -0.004, 0.002, 0.0068 / 2.4 * 100),
+    (2, 0.003, -0.001, 0.0046 / 2.4 * 100),
+    (4, 0.003, -0.001, 0.0046 / 2.4 * 100),
+    (1, -0.004, 0.002, 0.0068 / 2.4 * 100),
 ])
-def test_stage_gain_and_function(tmp_path, gain, offset, function):
-    vid = np.linspace(-0.6, 0.45, 8)[::-1]
-    write_table(tmp_path / "stage.dat", {"vid": vid, "vod": 2 * (1 + gain) * vid + offset})
+def test_stage_gain_and_function(tmp_path, ideal, error, offset, function):
+    vid = np.linspace(-1.2, 0.9, 8)[::-1] / ideal
+    write_table(tmp_path / "stage.dat",
+                {"vid": vid, "vod": ideal * (1 + error) * vid + offset, "gain": np.full(8, ideal)})
     figures = post.stage(tmp_path)
     assert figures["function_pct"] == pytest.approx(function, rel=1e-6)
-    assert figures["gain_error_pct"] == pytest.approx(gain * 100, rel=1e-6)
+    assert figures["gain_error_pct"] == pytest.approx(error * 100, rel=1e-6)
+
+
+def test_stage_wrong_gain_column_reads_a_large_error(tmp_path):
+    # a stage at four judged as if at two: the function error is the whole difference
+    vid = np.array([-0.3, -0.1, 0.1, 0.3])
+    write_table(tmp_path / "stage.dat", {"vid": vid, "vod": 4 * vid, "gain": np.full(4, 2.0)})
+    figures = post.stage(tmp_path)
+    assert figures["function_pct"] == pytest.approx(0.6 / 2.4 * 100, rel=1e-6)
+    assert figures["gain_error_pct"] == pytest.approx(100, rel=1e-6)
+
+
+@pytest.mark.parametrize("gain", [[2, 2, 4], [0, 0, 0], [-2, -2, -2]])
+def test_stage_gain_column_not_one_positive_value(tmp_path, gain):
+    write_table(tmp_path / "stage.dat", {"vid": [-0.3, 0.0, 0.3], "vod": [-0.6, 0.0, 0.6], "gain": gain})
+    with pytest.raises(post.MeasurementError, match="one positive value"):
+        post.stage(tmp_path)
 
 
 def test_stage_single_level(tmp_path):
-    write_table(tmp_path / "stage.dat", {"vid": [0.3, 0.3, 0.3], "vod": [0.6, 0.6, 0.6]})
+    write_table(tmp_path / "stage.dat", {"vid": [0.3, 0.3, 0.3], "vod": [0.6, 0.6, 0.6], "gain": [2, 2, 2]})
     with pytest.raises(post.MeasurementError, match="single value"):
         post.stage(tmp_path)
 
@@ -455,7 +474,7 @@ def good_set(kind, folder):
     elif kind == "inl":
         write_table(folder / "inl.dat", {"vid": LEVELS, "vod": 2 * LEVELS})
     elif kind == "stage":
-        write_table(folder / "stage.dat", {"vid": LEVELS, "vod": 2 * LEVELS})
+        write_table(folder / "stage.dat", {"vid": LEVELS, "vod": 2 * LEVELS, "gain": np.full(len(LEVELS), 2.0)})
     else:
         vid, voc = alternating(0.335, 1.9e-3, 0.2e-3, 4)
         write_cm(folder, vid, voc)
@@ -473,7 +492,7 @@ COLUMNS = {
     "startup_fast.dat": ["time", "vdd", "iref"],
     "startup_slow.dat": ["vdd", "iref"],
     "inl.dat": ["vid", "vod"],
-    "stage.dat": ["vid", "vod"],
+    "stage.dat": ["vid", "vod", "gain"],
     "stage_cm.dat": ["cycle", "vid", "voc"],
 }
 MINIMUM = {"settle.dat": 2, "startup_fast.dat": 2, "startup_slow.dat": 2,

@@ -83,8 +83,10 @@ vx X 0 dc 1.2 ac {xac}
 vcm CM 0 1.2
 vn N 0 1.2
 vrf RF 0 1.8
-xs VDD 0 IN N RF CM X N OUT N BP BN FP FN P1 P1B P2 P2B
-+ P1 P1B LO HI LO HI P1 P1B LO HI LO HI sampler
+xs VDD 0 IN N RF CM X N OUT N PA PB PC NA NB NC
++ P1 P1B LO HI P2 P2B P2 P2B LO HI LO HI P2 P2B
++ P1 P1B LO HI LO HI P1 P1B LO HI LO HI
++ LO HI P1 P1B LO HI LO HI P1 P1B LO HI sampler
 .ends
 
 * test multiplexer, OUTP gate on, 10 mV across it at three output levels

@@ -21,11 +21,18 @@ XL4 DVDD VDD 0 CFG1 CFG1H CFG1HB lshift
 XL5 DVDD VDD 0 TSEL0 TSEL0H TSEL0HB lshift
 XL6 DVDD VDD 0 TSEL1 TSEL1H TSEL1HB lshift
 XL7 DVDD VDD 0 HOLD HOLDH HOLDHB lshift
-XCTL VDD 0 PHI1H PHI2H CFG0H CFG1H TSEL0H TSEL1H HOLDH P1E P1EB P2 P2B
-+ SIP SIPB SCP SCPB SRP SRPB SIN SINB SCN SCNB SRN SRNB SP SPB SN SNB control
+XL8 DVDD VDD 0 GAIN0 GAIN0H GAIN0HB lshift
+XL9 DVDD VDD 0 GAIN1 GAIN1H GAIN1HB lshift
+XL10 DVDD VDD 0 CDS CDSH CDSHB lshift
+XCTL VDD 0 PHI1H PHI2H CFG0H CFG1H TSEL0H TSEL1H HOLDH GAIN0H GAIN1H CDSH P1E P1EB P2 P2B
++ P1C P1CB P1O P1OB BO BOB BC BCB CO COB CC CCB
++ SIP SIPB SCP SCPB SRP SRPB SIN SINB SCN SCNB SRN SRNB
++ FIP FIPB FCP FCPB FRP FRPB FIN FINB FCN FCNB FRN FRNB SP SPB SN SNB control
 XBIAS VDD 0 VBT VK1 VK2 VBN bias
-XSMP VDD 0 INP INN VREF VCMO XP XN OUTP OUTN BP BN FP FN P1E P1EB P2 P2B
-+ SIP SIPB SCP SCPB SRP SRPB SIN SINB SCN SCNB SRN SRNB sampler
+XSMP VDD 0 INP INN VREF VCMO XP XN OUTP OUTN PA PB PC NA NB NC
++ P1C P1CB P1O P1OB P2 P2B BO BOB BC BCB CO COB CC CCB
++ SIP SIPB SCP SCPB SRP SRPB SIN SINB SCN SCNB SRN SRNB
++ FIP FIPB FCP FCPB FRP FRPB FIN FINB FCN FCNB FRN FRNB sampler
 XCM VDD 0 OUTP OUTN VCMO VCMFB VB VBT VK1 VK2 VBN P1E P1EB P2 P2B cmfb
 XMUX VDD 0 OUTP OUTN TOUT SP SPB SN SNB testmux
 rxp XP VCMO 1meg
@@ -45,6 +52,9 @@ vcfg0 CFG0S 0 0
 vcfg1 CFG1S 0 0
 vtsel0 TSEL0S 0 0
 vtsel1 TSEL1S 0 0
+vgain0 GAIN0 0 0
+vgain1 GAIN1 0 0
+vcds CDS 0 0
 
 * one clock cycle, then HOLD raised and released inside a phase 1
 vphi1 PHI1S 0 PWL(0 {dvdd} 20n {dvdd} 21n 0 65n 0 66n {dvdd})
@@ -65,6 +75,9 @@ vhold HOLDS 0 PWL(0 0 100n 0 101n {dvdd} 130n {dvdd} 131n 0)
 .meas tran hold_fall when v(HOLD)='dvdd/2' fall=1
 .meas tran hold_p2_fall when v(P2)='vdd/2' fall=2
 .meas tran hold_p1_rise when v(P1E)='vdd/2' rise=2
+
+* the mode register starts at gain two without CDS
+.ic v(XCTL.g0q) = 0 v(XCTL.g1q) = 0 v(XCTL.cdsq) = 0
 
 .control
 set num_threads=1

@@ -4,8 +4,10 @@ anafold model step: the settle bench's -FS to +FS step, cut 200 ns into the +FS 
 .include $ROOT/bench/rig.inc
 
 * inputs and clocks of bench/settle.sp
-vinp INP0 0 PWL(0 0.9 300n 0.9 301n 1.5 1000n 1.5 1001n 0.9)
-vinn INN0 0 PWL(0 1.5 300n 1.5 301n 0.9 1000n 0.9 1001n 1.5)
+vinp INP0 0 PWL(0 {1.2 - 0.6/gain} 300n {1.2 - 0.6/gain} 301n {1.2 + 0.6/gain} 1000n {1.2 + 0.6/gain}
++ 1001n {1.2 - 0.6/gain})
+vinn INN0 0 PWL(0 {1.2 + 0.6/gain} 300n {1.2 + 0.6/gain} 301n {1.2 - 0.6/gain} 1000n {1.2 - 0.6/gain}
++ 1001n {1.2 + 0.6/gain})
 vphi1 PHI1S 0 PWL(0 {dvdd} 240n {dvdd} 241n 0 495n 0 496n {dvdd} 740n {dvdd} 741n 0
 + 1995n 0 1996n {dvdd} 2240n {dvdd} 2241n 0)
 vphi2 PHI2S 0 PWL(0 0 245n 0 246n {dvdd} 490n {dvdd} 491n 0 745n 0 746n {dvdd}

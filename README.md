@@ -1,7 +1,8 @@
 # anafold-driver
 
 anafold-driver is a fully differential switched-capacitor amplifier with a gain of two on IHP
-SG13G2 (sg13_hv devices, cap_cmim and rppd). It drives the 10-bit, 2 MS/s SAR converter of a
+SG13G2 (sg13_hv devices, cap_cmim and rppd), with further modes at gains of one and four and
+with correlated double sampling (CDS) of the OTA offset. It drives the 10-bit, 2 MS/s SAR converter of a
 microcontroller and settles a full-scale step to 0.05% within 200 ns from 2.7 to 3.6 V and
 from -40 to 125 C. A folded-cascode OTA with a PMOS input pair closes the loop around 2 pF
 sampling and 1 pF feedback capacitors per side, and a dynamic switched-capacitor CMFB holds the
@@ -12,7 +13,9 @@ Magic, checked by DRC and LVS and simulated as extracted in every whole-stage ru
 analog blocks are simulated from their schematic netlists. It also holds the test sequencer in
 SystemVerilog with its Icarus benches and its routed layout from the PDK's OpenROAD flow, a
 real-number SystemVerilog model of the stage whose parameters come from block runs, and the
-datasheet, doc/datasheet.rst.
+datasheet, doc/datasheet.rst. The modes are built on the schematic of the sampler and control
+and judged by rows of the project's own. Their model, their test mode and their part of the
+datasheet are not built yet.
 
 ## Block diagram
 
@@ -30,7 +33,7 @@ datasheet, doc/datasheet.rst.
           |                 |          +------+
           |                 |          | bias |  VBT VK1 VK2 VBN to ota and cmfb
  +--------+-----------------+--+       +------+
- |          control            |<-- lshift x7 <-- PHI1 PHI2 CFG[1:0] TSEL[1:0] HOLD (DVDD)
+ |          control            |<-- lshift x10 <-- PHI1 PHI2 CFG[1:0] TSEL[1:0] HOLD GAIN[1:0] CDS (DVDD)
  +-----------------------------+
 ```
 
@@ -39,29 +42,51 @@ datasheet, doc/datasheet.rst.
 | ota | circuit/ota.spice, layout/ota.tcl | PMOS tail and input pair (eight units a side in a common-centroid array), NMOS sinks at 1.2 times the tail, NMOS and PMOS cascodes, top sources driven by VCMFB (four units a side) |
 | bias | circuit/bias.spice | rppd beta multiplier, wide-swing cascode bias VK1 and VK2, start-up branch |
 | cmfb | circuit/cmfb.spice, layout/cmfb.tcl | C of 0.2 pF and C' of 0.1 pF per side as unit cap_cmim with a ring of dummies, six switches, the VB replica at one sixth of an OTA half |
-| sampler | circuit/sampler.spice | Cs and Cf of unit cap_cmim, input, reference and VCMO selection, top-plate, reset and output-short gates |
+| sampler | circuit/sampler.spice | twelve 0.25 pF unit cap_cmim a side in groups A (3), B (1) and C (8), each group's phase-1 selection of the input, VCMO or VREF and its phase-2 switches to VCMO or the output, top-plate gates to VCMO or (CDS) to the output, output short |
 | testmux | circuit/testmux.spice | two transmission gates from OUTP and OUTN to TOUT |
 | lshift | circuit/lshift.spice | DVDD to VDD level shifter with both output polarities |
-| control | circuit/control.spice | HOLD gating, non-overlap made again after it, early and delayed phase 1, CFG and TSEL decoding, switch drivers |
+| control | circuit/control.spice | HOLD gating, non-overlap made again after it, early and delayed phase 1, the mode register for GAIN and CDS, CFG, TSEL and mode decoding, switch drivers |
 | anafold | circuit/anafold.spice | top subcircuit with the wire loads of the nets between the drawn cells, included by the benches |
 | anafold_seq | rtl/anafold_seq.sv, flow/ | test sequencer on the 1.2 V standard cells, PHI2 clock, SETTLE_CYCLES = 4 and READ_CYCLES = 8 in production |
 | anafold_model | model/anafold_model.sv | real-number model of the whole stage with its test path |
 
 The top ports are VDD, VSS, DVDD, INP, INN, VCMO, VREF, OUTP, OUTN, TOUT and the DVDD-level
-inputs PHI1, PHI2, CFG0, CFG1, TSEL0, TSEL1 and HOLD.
+inputs PHI1, PHI2, CFG0, CFG1, TSEL0, TSEL1, HOLD, GAIN0, GAIN1 and CDS.
 
-| CFG1 CFG0 | Phase-1 input of CsP and CsN | Use |
+| CFG1 CFG0 | Phase-1 input of the sampling groups, P and N side | Use |
 |---|---|---|
 | 0 0 | INP, INN | normal operation |
 | 0 1 | VCMO, VCMO | inputs shorted |
 | 1 0 | VREF, VCMO | positive reference step |
 | 1 1 | VCMO, VREF | negative reference step |
 
+## Modes
+
+Each side holds twelve 0.25 pF units in three groups whose top plates all sit on the OTA input,
+A (0.75 pF), B (0.25 pF) and C (2 pF). A group changes its role only through the switches on
+its bottom plate. GAIN0, GAIN1 and CDS are registered by control at the end of each phase 2,
+so a change takes effect from the next whole cycle. With every mode pin low the stage is the
+specified gain-of-two stage, and every row of the specification is judged in that state.
+
+| GAIN1 GAIN0 | Gain | Phase 1 | Phase 2 | Feedback factor | Input range on each input |
+|---|---|---|---|---|---|
+| 0 0, 1 1 | 2 | C samples, A and B reset to VCMO | C to VCMO, A and B on the output | 0.30 | VCMO +/- 0.3 V |
+| 0 1 | 4 | A, B and C sample | A on the output, B and C to VCMO | 0.22 | VCMO +/- 0.15 V |
+| 1 0 | 1 | A, B and C sample | A, B and C on the output | 0.90 | VCMO +/- 0.6 V |
+
+Gains one and four are flip-around configurations, VOD = ((Cs + Cf) / Cf) VID. The reference
+configurations step the output by G (VREF - VCMO), so VREF is set to VCMO + 1.2 V / G (2.4,
+1.8 and 1.5 V at gains one, two and four), as every whole-stage bench does. With CDS high the
+top plates go to the output of their own side in phase 1 instead of to VCMO, and the output
+short stays open, so the OTA offset is stored on every capacitor on the input node and cancels
+in phase 2 at every gain. The price is the OTA noise of the unity-gain phase 1, which is frozen
+on the input node with the offset.
+
 ## Results
 
-Every figure in the table comes from one run of `make signoff` on commit bab40a0 on
-2026-12-25, which ran `signoff run` on both configurations side by side. Both ended in
-SIGNOFF PASS. In the whole-stage
+Every figure in the tables of this section comes from one run of `.ci/run` on commit 59b89f4
+on 2026-12-26, in a fresh clone with an empty HOME, which ran `signoff run` on both
+configurations side by side. Both ended in SIGNOFF PASS. In the whole-stage
 runs of signoff/anafold.toml the ota and cmfb cells are the netlists that Magic extracted from
 their layouts (capacitance only), and bias, sampler, testmux, lshift and control are their
 schematic netlists, so the netlist column reads "extracted core". signoff's own table labels
@@ -69,51 +94,89 @@ these rows "met on the schematic", because it gives a whole-stage row the label 
 extracted cell. The corners are tt (3.3 V, 27 C), ss_cold (2.7 V, -40 C), ss_hot (2.7 V,
 125 C) and ff_hot (3.6 V, 125 C). Mismatch rows use 40 fixed seeds at tt. The model rows come
 from the real-number model with parameters from block runs on the same netlists, and the
-logic rows from Icarus and the OpenROAD flow.
+logic rows from Icarus and the OpenROAD flow. Every row of this table runs at the specified
+gain of two without CDS.
 
 | Row | Limit | Worst | Where | Range over corners or samples | Netlist |
 |---|---|---|---|---|---|
-| settling | at most 200 ns | 138.0 ns | ss_cold | 78.8 to 138.0 ns | extracted core |
-| dc_gain | at least 66 dB | 75.9 dB | ff_hot | 75.9 to 76.6 dB | extracted core |
-| gain_swing_high, gain_swing_low (own) | at least 66 dB | 69.4 dB | ff_hot | 69.4 to 74.5 dB | extracted core |
-| output_cm_mismatch | within 15 mV | 6.22 mV | tt, sample 24 | -4.14 to 6.22 mV | extracted core |
-| output_cm | within 15 mV | 2.51 mV | ss_hot | 1.74 to 2.51 mV | extracted core |
-| inl | at most 0.05 % FS | 0.0059 % FS | ff_hot | 0.0007 to 0.0059 % FS | extracted core |
-| offset_mismatch | within 8 mV, mean and 3 sigma | -5.28 mV | tt | mean minus and plus 3 sigma -5.28 and 4.79 mV | extracted core |
+| settling | at most 200 ns | 116.4 ns | ss_cold | 67.7 to 116.4 ns | extracted core |
+| dc_gain | at least 66 dB | 75.0 dB | ff_hot | 75.0 to 75.7 dB | extracted core |
+| gain_swing_high, gain_swing_low (own) | at least 66 dB | 68.3 dB | ff_hot | 68.3 to 73.7 dB | extracted core |
+| output_cm_mismatch | within 15 mV | 7.19 mV | tt, sample 23 | -4.48 to 7.19 mV | extracted core |
+| output_cm | within 15 mV | 2.80 mV | ss_hot | 2.09 to 2.80 mV | extracted core |
+| inl | at most 0.05 % FS | 0.0111 % FS | ff_hot | 0.0008 to 0.0111 % FS | extracted core |
+| offset_mismatch | within 8 mV, mean and 3 sigma | 3.85 mV | tt | mean minus and plus 3 sigma -3.49 and 3.85 mV | extracted core |
 | offset | within 8 mV | 0.0001 mV | ff_hot | nominal devices | extracted core |
-| noise (estimate from .noise) | at most 300 uVrms at 125 C | 278.9 uVrms | ff_hot | 259.0 to 278.9 uVrms, every corner at 125 C | extracted core |
-| supply_current | at most 0.8 mA at tt | 0.356 mA | tt | | extracted core |
-| function_tt | at most 1 % FS at tt | 0.035 % FS | tt | | extracted core |
-| function | at most 1 % FS | 0.045 % FS | ff_hot | 0.034 to 0.045 % FS | extracted core |
-| gain_error (stretch) | none | -0.087 % | ff_hot | -0.087 to -0.067 % | extracted core |
-| dm_phase_margin | at least 60 deg | 97.7 deg | ss_cold | 97.7 to 99.2 deg | extracted core |
-| cm_phase_margin | at least 45 deg | 98.5 deg | ff_hot | 98.5 to 100.7 deg | extracted core |
-| startup | at most 5 us | 2.26 us | ss_hot | 1.75 to 2.26 us | schematic (bias) |
+| noise (estimate from .noise) | at most 300 uVrms at 125 C | 276.9 uVrms | ff_hot | 256.7 to 276.9 uVrms, every corner at 125 C | extracted core |
+| supply_current | at most 0.8 mA at tt | 0.464 mA | tt | | extracted core |
+| function_tt | at most 1 % FS at tt | 0.038 % FS | tt | | extracted core |
+| function | at most 1 % FS | 0.056 % FS | ff_hot | 0.036 to 0.056 % FS | extracted core |
+| gain_error (stretch) | none | -0.107 % | ff_hot | -0.107 to -0.072 % | extracted core |
+| dm_phase_margin | at least 60 deg | 98.2 deg | ss_cold | 98.2 to 99.7 deg | extracted core |
+| cm_phase_margin | at least 45 deg | 98.4 deg | ff_hot | 98.4 to 100.5 deg | extracted core |
+| startup | at most 5 us | 2.13 us | ss_hot | 1.64 to 2.13 us | schematic (bias) |
 | test_mode | done = 1 | 1 | every corner | 1 at all four corners | extracted core, sequencer in Icarus |
-| test_pin_cm (stretch) | within 5 mV | -2.79 mV | ss_hot | -2.79 to -2.05 mV | extracted core |
-| testmode_readings (own) | at most 5 mV | 0.79 mV | ss_hot | 0.25 to 0.79 mV | extracted core |
-| testmode_levels (own) | at most 25 mV | 8.53 mV | ss_hot | 8.23 to 8.53 mV | extracted core |
-| model_agreement | at most 1 mV | 0.094 mV | ss_hot | 0.0024 to 0.094 mV | model against the extracted core |
-| thd (stretch) | at most -70 dBc | -87.3 dBc | ff_hot | -100.5 to -87.3 dBc | model |
+| test_pin_cm (stretch) | within 5 mV | -2.39 mV | ss_hot | -2.39 to -1.74 mV | extracted core |
+| testmode_readings (own) | at most 5 mV | 0.79 mV | ss_hot | 0.26 to 0.79 mV | extracted core |
+| testmode_levels (own) | at most 25 mV | 6.85 mV | ss_cold | 6.59 to 6.85 mV | extracted core |
+| model_agreement | at most 1 mV | 0.196 mV | ff_hot | 0.0083 to 0.196 mV | model against the extracted core |
+| thd (stretch) | at most -70 dBc | -83.3 dBc | ff_hot | -100.7 to -83.3 dBc | model |
 | sequencer_bench | 0 failures | 0 | | 222 checks (sequencer_checks, at least 6) | RTL in Icarus, around the model |
 | sequencer_reset | 0 unknown outputs | 0 | | | RTL in Icarus |
 | flow_setup_slack | at least 0 ns | 48.76 ns | slow | 48.76 and 49.49 ns | routed, slow and fast, 5% derate |
 | flow_hold_slack | at least 0 ns | 0.080 ns | fast | 0.080 and 0.330 ns | routed, slow and fast, 5% derate |
 | flow_violations | 0 | 0 | | | routed |
-| control_nonoverlap (own) | at least 1.5 ns | 3.38 ns | ff_hot | 3.38 to 5.71 ns | schematic (control) |
-| control_decode (own) | 0 errors | 0 | | all corners | schematic (control) |
+| control_nonoverlap (own) | at least 1.5 ns | 3.42 ns | ff_hot | 3.42 to 5.74 ns | schematic (control) |
+| control_decode (own) | 0 errors | 0 | | all corners, every mode state | schematic (control) |
+
+The modes are judged by rows of the project's own in the same run, with the mode set by the
+deck parameters gain and cds. Each row names its corners and, where it runs at fewer than
+four, its reason in signoff/anafold.toml.
+
+| Row | Mode | Limit | Worst | Where | Range | Netlist |
+|---|---|---|---|---|---|---|
+| settling_sar | gains two and four, SAR client | at most 200 ns | 165.4 ns | ss_cold, gain four | 81.6 to 165.4 ns (gain two at most 147.6 ns) | extracted core |
+| settling_sar_gain1 | gain one, SAR client | at most 200 ns | 82.4 ns | ss_cold | 66.2 and 82.4 ns, ss_hot and ss_cold | extracted core |
+| settling_sar_cds | CDS at gain two, SAR client | at most 200 ns | 147.6 ns | ss_cold | 131.9 and 147.6 ns, ss_hot and ss_cold | extracted core |
+| function_gain4 | gain four | at most 1 % FS | 0.074 % FS | ff_hot | 0.048 to 0.074 % FS | extracted core |
+| function_gain1 | gain one | at most 1 % FS | 0.019 % FS | ff_hot | 0.012 to 0.019 % FS | extracted core |
+| gain_error_modes (stretch) | gains four and one | none | -0.141 % | ff_hot, gain four | gain four -0.141 to -0.095 %, gain one -0.036 to -0.024 % | extracted core |
+| inl_modes | gains one and four | at most 0.05 % FS | 0.0146 % FS | ff_hot, gain four | 0.0014 to 0.0146 % FS at ss_hot and ff_hot | extracted core |
+| noise_modes (estimate from .noise) | gains one and four | at most 150 uVrms at the input at 125 C | 136.9 uVrms | ff_hot, gain one | 81.1 to 136.9 uVrms | extracted core |
+| noise_cds (estimate from .noise) | CDS at gains one, two and four | at most 200 uVrms at the input at 125 C | 183.6 uVrms | ff_hot, gain two | 105.7 to 183.6 uVrms | extracted core |
+| dm_phase_margin_gain1 | gain one, with and without the SAR load | at least 60 deg | 92.2 deg | ff_hot, no SAR load | 92.2 to 98.6 deg | extracted core |
+| dm_phase_margin_cds | CDS phase 1, with and without the SAR load | at least 60 deg | 66.4 deg | ss_hot, SAR load on | 66.4 to 95.5 deg | extracted core |
+| cds_offset_mismatch | CDS at gain two | within 0.5 mV, mean and 3 sigma | 0.045 mV | tt | mean minus and plus 3 sigma -0.040 and 0.045 mV | extracted core |
+| cds_offset | CDS at gain two | within 0.5 mV | -0.0008 mV | ff_hot | nominal devices | extracted core |
+| mode_change | GAIN 00 to 01 in phase 2 | at most 0.05 % | 0.0010 % | ff_hot | 0.0001 and 0.0010 %, ss_cold and ff_hot | extracted core |
+
+The noise rows of the modes are referred to the input, and each is the sum of a phase-1 and a
+phase-2 part (ss_cold at 125 C gives the figures of ss_hot). In the CDS phase 1 the SAR's DAC
+is off the outputs, as a SAR that converts in phase 1 has it.
+
+| Mode at 125 C | tt | ss_hot | ff_hot |
+|---|---|---|---|
+| gain one | 65.6 + 113.8 = 131.4 uV | 63.0 + 112.6 = 129.0 uV | 68.6 + 118.5 = 136.9 uV |
+| gain four | 65.6 + 52.1 = 83.8 uV | 63.0 + 50.9 = 81.1 uV | 68.6 + 54.5 = 87.6 uV |
+| CDS, gain one | 98.3 + 113.8 = 150.4 uV | 92.7 + 112.6 = 145.8 uV | 103.2 + 118.5 = 157.1 uV |
+| CDS, gain two | 150.6 + 88.5 = 174.7 uV | 141.2 + 86.8 = 165.7 uV | 158.6 + 92.5 = 183.6 uV |
+| CDS, gain four | 98.3 + 52.1 = 111.2 uV | 92.7 + 50.9 = 105.7 uV | 103.2 + 54.5 = 116.7 uV |
+
+The parts add in power, not in amplitude. The phase margin of the CDS phase 1 is lowest with
+the SAR's DAC on the outputs (66.4 deg at ss_hot, 94.7 deg without it), because the 2 um
+top-plate switch between each output and the input node adds a lag that grows with the load.
 
 The noise row is the sum of two parts, both estimates from .noise with the extracted core.
 
 | Corner at 125 C | Phase 1, sampled charge | Phase 2, OTA and switches | Total |
 |---|---|---|---|
-| tt | 197.6 uV | 179.3 uV | 266.9 uV |
-| ss_cold, ss_hot | 189.9 uV | 176.1 uV | 259.0 uV |
-| ff_hot | 206.7 uV | 187.3 uV | 278.9 uV |
+| tt | 196.9 uV | 177.1 uV | 264.8 uV |
+| ss_cold, ss_hot | 189.2 uV | 173.5 uV | 256.7 uV |
+| ff_hot | 205.9 uV | 185.1 uV | 276.9 uV |
 
 The drawn core is judged alone by signoff/core.toml, of kind analog, in the same run: SIGNOFF
-PASS, DRC clean on the kit's deck, LVS matched, and dc_gain 75.9 dB at ff_hot (75.9 to
-76.6 dB). The layout fault of that configuration, one input-pair unit drawn on the XN side, is
+PASS, DRC clean on the kit's deck, LVS matched, and dc_gain 75.0 dB at ff_hot (75.0 to
+75.7 dB). The layout fault of that configuration, one input-pair unit drawn on the XN side, is
 caught by LVS. The project's own rule script measures LU.b and the wide-metal spacing rules on
 both cells.
 
@@ -131,18 +194,48 @@ pair's gate area that Magic's rules for this kit count once more as wiring. With
 gate capacitance a side (34 fF a unit in the operating point of ota_ac at tt on the schematic)
 and the sampler's estimated 40 fF, the input node comes to about 0.35 pF, its budget.
 
-No binding row is pending. gain_swing_high, gain_swing_low, testmode_readings,
-testmode_levels, control_nonoverlap and control_decode are rows of this project's own
-configuration. The three planted faults of signoff/anafold.toml were caught in the same run:
+No row is pending. gain_swing_high, gain_swing_low, testmode_readings, testmode_levels,
+control_nonoverlap, control_decode and the rows of the modes are rows of this project's own
+configuration. The four planted faults of signoff/anafold.toml were caught in the same run:
 the start-up kick wired to VBN (startup), the VK1 triode device drawn ten times too wide
-(dc_gain, 54.1 to 55.7 dB, which the model's gain parameter follows) and the sequencer cleared by
-RST_N alone (sequencer_bench).
+(dc_gain, 53.4 to 55.1 dB, which the model's gain parameter follows), the sequencer cleared by
+RST_N alone (sequencer_bench), and group B's output switches driven by P2 in place of BO, which
+leaves B on the output at a gain of four (function_gain4, 29.4 to 40.8 % FS).
 
-The stage transient at tt below (extracted core, made by `make plots`) shows the differential output settling to twice the sampled input in each phase 2,
+The stage transient at tt below (extracted core, made by `make plots` before the modes and the
+larger bias reference, and not made again) shows the differential output settling to twice the sampled input in each phase 2,
 with the output shorted in phase 1, and the output common mode held within a few millivolts
 of VCMO by the dynamic CMFB.
 
 ![Stage transient at tt](doc/stage_tt.png)
+
+## SAR client
+
+The specified load is a plain 2 pF on each output. A SAR converter's DAC holds its charge
+between samples, and bench/settle_sar.sp puts such a client on each output in place of the
+plain load: a transmission-gate track switch of about 100 ohm at VCMO, on during phase 2 (its
+clock follows PHI2 by 3 ns, about the stage's own phase-2 delay), and 2 pF of cap_cmim on the
+DAC side that is never reset. Each measured step therefore starts with the DAC at the
+opposite full-scale level. The bias reference was raised by 30% for this client (doc/failures.rst).
+
+The table gives the settling time at ss_cold for each state in which the DAC comes back at the
+start of phase 2. The plain load and the client of settle_sar come from the CI run above. The
+rows for a DAC reset to VCMO or parked come from a variant of the client bench that is not kept
+in the project, run once with `signoff sim` at ss_cold on the extracted core with an earlier
+cut of the mode register and its drivers. The parked-at-references row at a gain of two was run with the first-cut bias.
+
+| DAC state at the start of phase 2 | Gain two | Gain four |
+|---|---|---|
+| plain 2 pF load (the specification's bench) | 116.4 ns | |
+| reset to VCMO | 119.1 ns | |
+| both sides parked at 0 V | 120.8 ns | |
+| the previous sample (the client of settle_sar) | 147.6 ns | 165.4 ns |
+| parked at the references, 0 V on one side and 2.4 V on the other | 168.6 ns (first-cut bias) | 189.7 ns |
+
+The stage therefore serves a SAR whose DAC is reset to VCMO, parked with both sides at one
+level, or left holding the previous sample, with the margins of the settling_sar rows. A DAC
+parked at its references costs about 20 to 24 ns more than one that keeps its sample and
+leaves about 10 ns of margin at a gain of four at ss_cold. No row covers that state.
 
 ## Offset and common mode over 300 seeds
 
@@ -151,7 +244,7 @@ and `make mismatch-block BLOCK=ota` does the same with mismatch left on in one b
 (scripts/mismatch_only.py copies circuit/ with mm_ok=0 on every other kit device).
 
 The figures below come from `make mismatch` on the schematic netlists of commit 42a2f2b on
-2026-12-25. Every one of the 600 runs converged. Its common-mode figures were made with the
+2026-12-25, before the modes and the larger bias reference, and were not made again. Every one of the 600 runs converged. Its common-mode figures were made with the
 earlier two-cycle stage_cm bench, which mixed the levels after the two input signs and read
 up to about 2.4 mV low (doc/failures.rst), and have not been run again with the four-cycle
 bench.
@@ -193,7 +286,9 @@ locked corner covers: ss at 3.6 V and -40 C, ff at 2.7 V and 125 C, ss with the 
 at 2.7 V and 125 C, and ff with the wcs passives at 3.6 V and -40 C. doc/crossings.rst holds
 the results with the run that made them. The testmode, stage_cm and model benches were run
 there again after the sequencer, the four-cycle stage_cm bench and the model came in, and every
-row held.
+row held. None of the crossings was run again after the modes, the new sampler and control and the
+larger bias reference came in, so every figure in doc/crossings.rst belongs to the circuits
+before them.
 
 ## Getting started
 
@@ -239,24 +334,31 @@ one simulation at a time (about 18 minutes).
 |---|---|---|
 | stage | bench/stage.sp | function_pct, gain_error_pct, idd_ma from four levels at the SAR instants |
 | settle | bench/settle.sp | settle_ns, worse of the -FS to +FS and +FS to -FS changes, against the value of a phase 2 held for 1.245 us |
+| settle_sar | bench/settle_sar.sp | settle_ns as settle, with the SAR client on each output in place of the plain load |
+| mode_change | bench/mode_change.sp | mode_change_pct, GAIN from 00 to 01 100 ns into a phase 2: that phase's sample against a held gain-two sample and the next against a held gain-four sample |
 | stage_cm | bench/stage_cm.sp | vocm_mv, the steady common mode of the worse input sign extrapolated from four cycles, with vocm_pos_mv, vocm_neg_mv and vocm_last_mv |
 | inl | bench/inl.sp | inl_pct over a 17-level staircase |
 | offset | bench/offset.sp | vos_mv with the inputs shorted |
 | testmode | bench/testmode.sp | the sequencer in Icarus (d_cosim, SETTLE_CYCLES = 2, READ_CYCLES = 4) drives the stage; done, the six test-pin readings, cm_error_mv, reading_error_mv, level_error_mv |
 | noise | bench/noise.sp | vn_uvrms, vn_phase1_uv and vn_phase2_uv |
+| noise_mode | bench/noise_mode.sp | vn_in_uv, vn_in_phase1_uv and vn_in_phase2_uv referred to the input, in any mode, with the SAR's DAC off the outputs in the CDS phase 1 |
+| mode_loop | bench/mode_loop.sp | pm_deg by double injection at a gain of one or in the CDS phase 1, with or without the SAR load |
 | ota_ac | bench/ota_ac.sp | gain_db, and gain_high_db and gain_low_db with one output at 1.8 V and 0.6 V |
 | ota_loop, cm_loop | bench/ota_loop.sp, bench/cm_loop.sp | pm_deg by double injection |
 | startup | bench/startup.sp | time_us from a fast and a slow supply ramp against a separately solved live current, the reference current taken from a tail unit on VBT |
-| control | bench/control.sp | nonoverlap_ns with HOLD changed inside both phases, decode_errors over all sixteen states |
+| control | bench/control.sp | nonoverlap_ns with HOLD changed inside both phases, decode_errors over the CFG and TSEL states and the eight states of GAIN and CDS, with mode changes in the middle of phase 2, late in phase 1 and under HOLD |
 | rules | scripts/layout_rules.py | tie_distance_um (LU.b) and wide_space_violations on the drawn GDS |
 | model | scripts/model_bench.py, bench/model/ | block runs for the model's parameters, the full-scale step on the model and on the transistors (vod_error_mv), thd_dbc from a 100 kHz sine through the model |
 | sequencer | bench/sequencer.sh, bench/sequencer_tb.sv, bench/sequencer_reset_tb.sv | failures and checks of the bench around the model with the production counts, unknown_outputs after reset |
 | flow | flow/run_flow.sh, scripts/flow_figures.py | setup_slack_ns, hold_slack_ns and violations of the routed sequencer |
 
-Every whole-stage transient includes bench/rig.inc, which holds the supplies, the 1 kohm
-references, the 200 ohm inputs, the 2 pF SAR loads and the converged start: an initial
-condition on VCMFB at the VB of an operating point solved just before, and a common-mode
-servo on the output ports that is released at the first time step. Every bench probes ports
+Every whole-stage transient includes bench/rig.inc, which adds the 2 pF SAR loads to
+bench/rig_core.inc. The core of the rig holds the supplies, the 1 kohm references, the 200 ohm
+inputs, the mode pins and VREF from the deck parameters gain (1, 2 or 4, default 2) and cds
+(0 or 1, default 0), and the converged start: an initial condition on VCMFB at the VB of an
+operating point solved just before, a common-mode servo on the output ports that is released
+at the first time step, and initial conditions that start the mode register of control in the
+state of the mode pins. A row runs a bench in a mode with signoff's at key. Every bench probes ports
 and the nets between cells only. bench/inl.sp and bench/testmode.sp are generated by
 bench/generate.py. The testmode bench runs the sequencer in Icarus from
 build/cosim/testmode_sequencer.vvp, which `make cosim` compiles from bench/testmode_sequencer.sv
@@ -265,29 +367,39 @@ startup benches into figures, and tests/ holds the tests of every script.
 
 ## CI time
 
-`make signoff` of commit bab40a0 took 17 min 21 s of wall time and 7,578 CPU seconds on this
-8-core machine, with both configurations side by side (signoff/core.toml finished within 2
-minutes). Whole `.ci/run` runs in a fresh clone, with an empty HOME and the shared folder
-beside it, then took 18 min 40 s (7,910 CPU seconds) for commit f8357f5, 19 min 7 s (8,017 CPU
-seconds) for 531a96a and 16 min 59 s (7,193 CPU seconds) for 8493f5c on the same machine, each
-with the same figures to the last printed digit and both configurations at SIGNOFF PASS. The
-longest single run was testmode at ss_cold, 351 s. The 300-seed, crossing and plot targets are
-not part of CI. The heaviest benches of the run of commit bab40a0 were
+`.ci/run` of commit 59b89f4, in a fresh clone with an empty HOME and the shared folder beside
+it, took 67 min 44 s of wall time and 28,664 CPU seconds (user 477 min 44 s) on this 8-core
+machine, exit 0, with both configurations at SIGNOFF PASS and 328 tests passed. This is more
+than twice the 30 minutes aimed at, and it is listed in signoff/pending. The release before the
+modes took 17 to 19 minutes and about 7,500 CPU seconds. The longest single run was testmode
+at ss_cold, 888 s, against about 8 minutes aimed at. The 300-seed, crossing and plot targets
+are not part of CI.
+
+Two things doubled the time. The mode register, the switch drivers of the three groups and
+their busy detectors take control from 214 to 508 transistors and the whole stage from 590 to
+950 with the extracted OTA, which keeps one device for each finger. One whole-stage clock
+cycle (the offset bench at tt) took 42 s in place of 20 s with the extracted OTA, measured with
+ngspice's rusage. The rows of the modes added 88 whole-stage runs. The bench lengths and
+sample counts of the specification's rows were kept. The costly mode rows run at their worst
+corners where a reason allows it (settling with the SAR client at a gain of one and with CDS,
+INL of the modes, the mode change), and the gains of two and four of the SAR client at every
+corner. The heaviest benches of the run were
 
 | Bench | Runs | Seconds |
 |---|---|---|
-| stage_cm | 4 corners and 40 mismatch samples of 1.95 us | 2,627 |
-| testmode | 4 corners of 16.5 us with the sequencer in Icarus | 1,325 |
-| offset | 4 corners and 40 mismatch samples of 0.5 us | 901 |
-| inl | 4 corners of 8.5 us | 792 |
-| model | 4 corners: block runs, the step on the transistors to 0.96 us, two model runs | 634 |
-| settle | 4 corners of 3.5 us | 327 |
+| stage_cm | 4 corners and 40 mismatch samples of 1.95 us | 7,114 |
+| offset | 4 corners and 40 mismatch samples of 0.5 us, without and with CDS | 5,100 |
+| inl | 4 corners of 8.5 us, and 4 more at gains one and four | 4,290 |
+| testmode | 4 corners of 16.5 us with the sequencer in Icarus | 3,389 |
+| settle_sar | 12 runs of 3.5 us | 2,117 |
+| stage | 4 corners of 2 us at each of the three gains | 2,099 |
+| model | 4 corners: block runs, the step on the transistors to 0.96 us, two model runs | 1,218 |
+| control | 4 corners of 7 us | 1,151 |
+| settle | 4 corners of 3.5 us | 970 |
 
 Each figure is the sum of the wall times of the runs of one bench, each run single-threaded,
-with eight runs at a time. The remaining benches took 805 seconds together, of which the
-sequencer benches took 86 s and the flow 64 s. One whole-stage clock cycle (the offset bench
-at tt, with its two operating points) took 11.9 s on the schematic and 21.0 s with the
-extracted OTA, which keeps one device for each finger, 224 in place of 37.
+with eight runs at a time. The remaining benches took 1,375 seconds together. The four planted
+faults took 292 s of wall time after the rows.
 
 ## Documents
 
