@@ -37,12 +37,8 @@ vhold HOLDS 0 0
 
 .control
 set num_threads=1
-op
-let vb_start = v(xdut.vb)
-alterparam vcmfb_start = $&vb_start
-reset
 save v(OUTP) v(OUTN)
-tran 1n 8.5u
+tran 1n 8.5u 0 10n
 let vod = v(OUTP) - v(OUTN)
 meas tran vod0 find vod at=445.5n
 meas tran vod1 find vod at=945.5n

@@ -20,15 +20,11 @@ vhold HOLDS 0 0
 
 .control
 set num_threads=1
-op
-let vb_start = v(xdut.vb)
-alterparam vcmfb_start = $&vb_start
-reset
 set wr_singlescale
 set wr_vecnames
 save v(OUTP) v(OUTN) v(PHI2)
 * a 0.2 ns step gave the same settling time within 0.05 ns at twice the cost
-tran 0.5n 3500n
+tran 0.5n 3500n 0 1n
 let vod = v(OUTP) - v(OUTN)
 let phi2 = v(PHI2)
 wrdata settle.dat vod phi2

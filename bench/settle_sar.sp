@@ -39,14 +39,10 @@ xdacn DACN 0 cap_cmim w=36.5u l=36.5u
 
 .control
 set num_threads=1
-op
-let vb_start = v(xdut.vb)
-alterparam vcmfb_start = $&vb_start
-reset
 set wr_singlescale
 set wr_vecnames
 save v(OUTP) v(OUTN) v(PHI2)
-tran 0.5n 3500n
+tran 0.5n 3500n 0 1n
 let vod = v(OUTP) - v(OUTN)
 let phi2 = v(PHI2)
 wrdata settle.dat vod phi2

@@ -15,12 +15,8 @@ vhold HOLDS 0 0
 
 .control
 set num_threads=1
-op
-let vb_start = v(xdut.vb)
-alterparam vcmfb_start = $&vb_start
-reset
 save v(OUTP) v(OUTN) v(VCMO0)
-tran 0.5n 1950n
+tran 0.5n 1950n 0 10n
 let voc = (v(OUTP) + v(OUTN))/2 - v(VCMO0)
 
 * SAR instants, 200 ns after PHI2 rises

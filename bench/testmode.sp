@@ -12,9 +12,8 @@ vtest TESTS 0 PWL(0 0 100n 0 101n {dvdd})
 
 * sequencer with SETTLE_CYCLES = 2 and READ_CYCLES = 4, in Icarus; its outputs
 * reach the stage at DVDD through the rig's source resistors
-* An Icarus simulation starts only once in an ngspice process and the rig's reset would start it
-* again, so the operating point that finds VB runs with the logic inputs tied low instead.
-.param sequencer = 0
+* the sequencer is in from the operating point on; sequencer = 0 ties its outputs low instead
+.param sequencer = 1
 .model logic_in adc_bridge(in_low={dvdd/2} in_high={dvdd/2})
 .model logic_out dac_bridge(out_low=0 out_high={dvdd} t_rise=1n t_fall=1n)
 .model anafold_seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/testmode_sequencer.vvp"]
@@ -38,13 +37,8 @@ rtout TOUT 0 1meg
 
 .control
 set num_threads=1
-op
-let vb_start = v(xdut.vb)
-alterparam vcmfb_start = $&vb_start
-alterparam sequencer = 1
-reset
 save v(OUTP) v(OUTN) v(TOUT) v(DONE)
-tran 2n 16545n
+tran 2n 16545n 0 10n
 let voc = (v(OUTP) + v(OUTN))/2
 
 * each reading at the end of its window, beside the output it should show

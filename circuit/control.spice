@@ -177,7 +177,7 @@ xd1n late1n gate1 VSS VSS sg13_hv_nmos w=2u l=0.45u  ; discharges xcd1 in about 
 xd1p late1p gate1 VDD VDD sg13_hv_pmos w=3u l=0.45u  ; on-resistance well below xrd1
 xrd1 late1p late1n VSS rppd w=0.5u l=40u  ; 20 kohm, delay with xcd1
 xcd1 late1n VSS cap_cmim w=8u l=8u  ; 96 fF, delay with xrd1 and the input of xd2
-xd2 late1n late1 VDD VSS control_inv wn=2u wp=5u  ; twelve selection gates and wiring
+xd2 late1n late1 VDD VSS control_inv wn=3u wp=7.5u  ; twelve selection gates, each its switch's pmos driver, and wiring
 xcw3 late1 VSS cparasitic c=10f  ; wiring to the selection gates
 
 * configuration decode
@@ -222,70 +222,38 @@ xa4 cfg0b gain_twob ab_cp VDD VSS control_nand2 wn=0.8u wp=1.2u  ; minimum gate
 xa5 use_cmnb gain_twob ab_cn VDD VSS control_nand2 wn=0.8u wp=1.2u  ; minimum gate
 
 * selection gates
-xs1 late1 use_in sipn VDD VSS control_nand2 wn=0.8u wp=1.2u  ; drives one inverter and one pass gate
-xs2 late1 cfg0d scpn VDD VSS control_nand2 wn=0.8u wp=1.2u  ; same as xs1
-xs3 late1 use_refp srpn VDD VSS control_nand2 wn=0.8u wp=1.2u  ; same as xs1
-xs4 late1 use_in sinn VDD VSS control_nand2 wn=0.8u wp=1.2u  ; same as xs1
-xs5 late1 use_cmn scnn VDD VSS control_nand2 wn=0.8u wp=1.2u  ; same as xs1
-xs6 late1 use_refn srnn VDD VSS control_nand2 wn=0.8u wp=1.2u  ; same as xs1
-xs7 late1 ab_in fipn VDD VSS control_nand2 wn=0.8u wp=1.2u  ; same as xs1
-xs8 late1 ab_cp fcpn VDD VSS control_nand2 wn=0.8u wp=1.2u  ; same as xs1
-xs9 late1 ab_refp frpn VDD VSS control_nand2 wn=0.8u wp=1.2u  ; same as xs1
-xs10 late1 ab_in finn VDD VSS control_nand2 wn=0.8u wp=1.2u  ; same as xs1
-xs11 late1 ab_cn fcnn VDD VSS control_nand2 wn=0.8u wp=1.2u  ; same as xs1
-xs12 late1 ab_refn frnn VDD VSS control_nand2 wn=0.8u wp=1.2u  ; same as xs1
+xs1 late1 use_in SIPB VDD VSS control_nand2 wn=1.6u wp=2u  ; drives SIPB: 1 ns edges into 50 fF at ss cold, and one inverter
+xs2 late1 cfg0d SCPB VDD VSS control_nand2 wn=1.6u wp=2u  ; same as xs1
+xs3 late1 use_refp SRPB VDD VSS control_nand2 wn=1.6u wp=2u  ; same as xs1
+xs4 late1 use_in SINB VDD VSS control_nand2 wn=1.6u wp=2u  ; same as xs1
+xs5 late1 use_cmn SCNB VDD VSS control_nand2 wn=1.6u wp=2u  ; same as xs1
+xs6 late1 use_refn SRNB VDD VSS control_nand2 wn=1.6u wp=2u  ; same as xs1
+xs7 late1 ab_in FIPB VDD VSS control_nand2 wn=2u wp=2.4u  ; drives FIPB: 1 ns edges into 60 fF at ss cold, and one inverter
+xs8 late1 ab_cp FCPB VDD VSS control_nand2 wn=2u wp=2.4u  ; same as xs7
+xs9 late1 ab_refp FRPB VDD VSS control_nand2 wn=2u wp=2.4u  ; same as xs7
+xs10 late1 ab_in FINB VDD VSS control_nand2 wn=2u wp=2.4u  ; same as xs7
+xs11 late1 ab_cn FCNB VDD VSS control_nand2 wn=2u wp=2.4u  ; same as xs7
+xs12 late1 ab_refn FRNB VDD VSS control_nand2 wn=2u wp=2.4u  ; same as xs7
 
 * selection drivers
-xsip1 sipn sipu VDD VSS control_inv wn=0.4u wp=1u  ; fan-out of three into the driver
-xsip2 sipn sipv VDD VSS control_tg wn=0.4u wp=1u  ; delay match to xsip1
-xsip3 sipv SIP VDD VSS control_inv wn=0.8u wp=2u  ; 1 ns edges into 50 fF at ss cold
-xsip4 sipu SIPB VDD VSS control_inv wn=0.8u wp=2u  ; same as xsip3
-xscp1 scpn scpu VDD VSS control_inv wn=0.4u wp=1u  ; as xsip1
-xscp2 scpn scpv VDD VSS control_tg wn=0.4u wp=1u  ; as xsip2
-xscp3 scpv SCP VDD VSS control_inv wn=0.8u wp=2u  ; as xsip3
-xscp4 scpu SCPB VDD VSS control_inv wn=0.8u wp=2u  ; as xsip3
-xsrp1 srpn srpu VDD VSS control_inv wn=0.4u wp=1u  ; as xsip1
-xsrp2 srpn srpv VDD VSS control_tg wn=0.4u wp=1u  ; as xsip2
-xsrp3 srpv SRP VDD VSS control_inv wn=0.8u wp=2u  ; as xsip3
-xsrp4 srpu SRPB VDD VSS control_inv wn=0.8u wp=2u  ; as xsip3
-xsin1 sinn sinu VDD VSS control_inv wn=0.4u wp=1u  ; as xsip1
-xsin2 sinn sinv VDD VSS control_tg wn=0.4u wp=1u  ; as xsip2
-xsin3 sinv SIN VDD VSS control_inv wn=0.8u wp=2u  ; as xsip3
-xsin4 sinu SINB VDD VSS control_inv wn=0.8u wp=2u  ; as xsip3
-xscn1 scnn scnu VDD VSS control_inv wn=0.4u wp=1u  ; as xsip1
-xscn2 scnn scnv VDD VSS control_tg wn=0.4u wp=1u  ; as xsip2
-xscn3 scnv SCN VDD VSS control_inv wn=0.8u wp=2u  ; as xsip3
-xscn4 scnu SCNB VDD VSS control_inv wn=0.8u wp=2u  ; as xsip3
-xsrn1 srnn srnu VDD VSS control_inv wn=0.4u wp=1u  ; as xsip1
-xsrn2 srnn srnv VDD VSS control_tg wn=0.4u wp=1u  ; as xsip2
-xsrn3 srnv SRN VDD VSS control_inv wn=0.8u wp=2u  ; as xsip3
-xsrn4 srnu SRNB VDD VSS control_inv wn=0.8u wp=2u  ; as xsip3
+* the gate of each selection switch pair: the nand above drives the pmos gate itself and one
+* inverter the nmos gate, so the nmos turns off last and the busy detectors, which watch the
+* nmos gates, see the later edge; these switches open after the top plates, so their pair need
+* not cross together
+xsip1 SIPB SIP VDD VSS control_inv wn=0.8u wp=2u  ; 1 ns edges into 50 fF at ss cold
+xscp1 SCPB SCP VDD VSS control_inv wn=0.8u wp=2u  ; as xsip1
+xsrp1 SRPB SRP VDD VSS control_inv wn=0.8u wp=2u  ; as xsip1
+xsin1 SINB SIN VDD VSS control_inv wn=0.8u wp=2u  ; as xsip1
+xscn1 SCNB SCN VDD VSS control_inv wn=0.8u wp=2u  ; as xsip1
+xsrn1 SRNB SRN VDD VSS control_inv wn=0.8u wp=2u  ; as xsip1
 
 * group a and b selection drivers
-xfip1 fipn fipu VDD VSS control_inv wn=0.4u wp=1u  ; as xsip1
-xfip2 fipn fipv VDD VSS control_tg wn=0.4u wp=1u  ; as xsip2
-xfip3 fipv FIP VDD VSS control_inv wn=1u wp=2.4u  ; 1 ns edges into 60 fF at ss cold
-xfip4 fipu FIPB VDD VSS control_inv wn=1u wp=2.4u  ; same as xfip3
-xfcp1 fcpn fcpu VDD VSS control_inv wn=0.4u wp=1u  ; as xsip1
-xfcp2 fcpn fcpv VDD VSS control_tg wn=0.4u wp=1u  ; as xsip2
-xfcp3 fcpv FCP VDD VSS control_inv wn=1u wp=2.4u  ; as xfip3
-xfcp4 fcpu FCPB VDD VSS control_inv wn=1u wp=2.4u  ; as xfip3
-xfrp1 frpn frpu VDD VSS control_inv wn=0.4u wp=1u  ; as xsip1
-xfrp2 frpn frpv VDD VSS control_tg wn=0.4u wp=1u  ; as xsip2
-xfrp3 frpv FRP VDD VSS control_inv wn=1u wp=2.4u  ; as xfip3
-xfrp4 frpu FRPB VDD VSS control_inv wn=1u wp=2.4u  ; as xfip3
-xfin1 finn finu VDD VSS control_inv wn=0.4u wp=1u  ; as xsip1
-xfin2 finn finv VDD VSS control_tg wn=0.4u wp=1u  ; as xsip2
-xfin3 finv FIN VDD VSS control_inv wn=1u wp=2.4u  ; as xfip3
-xfin4 finu FINB VDD VSS control_inv wn=1u wp=2.4u  ; as xfip3
-xfcn1 fcnn fcnu VDD VSS control_inv wn=0.4u wp=1u  ; as xsip1
-xfcn2 fcnn fcnv VDD VSS control_tg wn=0.4u wp=1u  ; as xsip2
-xfcn3 fcnv FCN VDD VSS control_inv wn=1u wp=2.4u  ; as xfip3
-xfcn4 fcnu FCNB VDD VSS control_inv wn=1u wp=2.4u  ; as xfip3
-xfrn1 frnn frnu VDD VSS control_inv wn=0.4u wp=1u  ; as xsip1
-xfrn2 frnn frnv VDD VSS control_tg wn=0.4u wp=1u  ; as xsip2
-xfrn3 frnv FRN VDD VSS control_inv wn=1u wp=2.4u  ; as xfip3
-xfrn4 frnu FRNB VDD VSS control_inv wn=1u wp=2.4u  ; as xfip3
+xfip1 FIPB FIP VDD VSS control_inv wn=1u wp=2.4u  ; 1 ns edges into 60 fF at ss cold
+xfcp1 FCPB FCP VDD VSS control_inv wn=1u wp=2.4u  ; as xfip1
+xfrp1 FRPB FRP VDD VSS control_inv wn=1u wp=2.4u  ; as xfip1
+xfin1 FINB FIN VDD VSS control_inv wn=1u wp=2.4u  ; as xfip1
+xfcn1 FCNB FCN VDD VSS control_inv wn=1u wp=2.4u  ; as xfip1
+xfrn1 FRNB FRN VDD VSS control_inv wn=1u wp=2.4u  ; as xfip1
 
 * test multiplexer decode
 * each output has one select input direct and the other inverted, so the one that turns

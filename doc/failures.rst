@@ -227,4 +227,23 @@ Simulation time of the modes
    extracted OTA. One whole-stage clock cycle of the offset bench at tt took 42 s in place of
    20 s (signoff sim with ngspice's rusage, extracted core). The bench lengths and sample
    counts of the specification's rows were kept, and the costly mode rows run at their worst
-   corners where a reason allows it.
+   corners where a reason allows it. .ci/run then took 67 min 44 s on 8 cores against the 30
+   minutes aimed at.
+
+   ngspice's rusage of one offset run at tt showed where the time went: 85% of it in loading
+   the device equations, so the cost of an iteration follows the number of transistors, and
+   the time steps sat at the deck's step of 1 ns between the clock edges, while each edge of
+   the logic took about 300 steps. Four changes followed, none of them to a bench's length or a
+   row's sample count. Every deck that reads its outputs at fixed instants (stage, stage_cm,
+   offset, inl, testmode, mode_change) now lets the steps between edges grow to 10 ns, and
+   the settle decks to 1 ns in place of 0.5 ns. Run beside the old decks at tt, the output
+   common mode moved by 1.3 uV, the function error at a gain of four by 10 uV of output, the
+   INL not in its printed digits, and settle_sar at ss_cold by 0.43 ns with 2 ns steps, which
+   is why the settle decks keep 1 ns.
+   The selection switches of the three groups open after the top plates, so their gate pairs
+   need not cross together: each selection nand now drives its switch's pmos gate itself and
+   one inverter the nmos gate, which takes control from 510 to 438 transistors (each instance
+   counted once). The second operating point of every run, which only found VB for an .ic on
+   VCMFB, gave way to a servo that holds VCMFB at VB in the one operating point. The offset
+   bench turns CDS on in its first phase 2, so one run of two cycles gives the offset without
+   and with CDS, and the 40 mismatch samples of each share their runs.

@@ -20,14 +20,10 @@ vhold HOLDS 0 0
 
 .control
 set num_threads=1
-op
-let vb_start = v(xdut.vb)
-alterparam vcmfb_start = $&vb_start
-reset
 set wr_singlescale
 set wr_vecnames
 save v(OUTP) v(OUTN) v(PHI2)
-tran 0.5n 960n
+tran 0.5n 960n 0 2n
 let vod = v(OUTP) - v(OUTN)
 let voc = (v(OUTP) + v(OUTN))/2
 let phi2 = v(PHI2)
