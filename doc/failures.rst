@@ -223,8 +223,8 @@ CFG0 driven twice in control
 
 Simulation time of the modes
    The mode register, the switch drivers of groups A, B and C and their busy detectors take
-   control from 214 to 508 transistors, and the whole stage from 590 to 950 with the
-   extracted OTA. One whole-stage clock cycle of the offset bench at tt took 42 s in place of
+   control from 214 to 510 transistors, and the whole stage from 590 to 956 with the
+   extracted OTA (each instance counted once). One whole-stage clock cycle of the offset bench at tt took 42 s in place of
    20 s (signoff sim with ngspice's rusage, extracted core). The bench lengths and sample
    counts of the specification's rows were kept, and the costly mode rows run at their worst
    corners where a reason allows it. .ci/run then took 67 min 44 s on 8 cores against the 30
@@ -246,4 +246,5 @@ Simulation time of the modes
    counted once). The second operating point of every run, which only found VB for an .ic on
    VCMFB, gave way to a servo that holds VCMFB at VB in the one operating point. The offset
    bench turns CDS on in its first phase 2, so one run of two cycles gives the offset without
-   and with CDS, and the 40 mismatch samples of each share their runs.
+   and with CDS, and the 40 mismatch samples of each share their runs. .ci/run of commit
+   04a3b1d took 33 min 24 s and 14,190 CPU seconds, still 3 min 24 s over the aim.

@@ -84,7 +84,7 @@ on the input node with the offset.
 
 ## Results
 
-Every figure in the tables of this section comes from one run of `.ci/run` on commit 59b89f4
+Every figure in the tables of this section comes from one run of `.ci/run` on commit 04a3b1d
 on 2026-12-26, in a fresh clone with an empty HOME, which ran `signoff run` on both
 configurations side by side. Both ended in SIGNOFF PASS. In the whole-stage
 runs of signoff/anafold.toml the ota and cmfb cells are the netlists that Magic extracted from
@@ -99,13 +99,13 @@ gain of two without CDS.
 
 | Row | Limit | Worst | Where | Range over corners or samples | Netlist |
 |---|---|---|---|---|---|
-| settling | at most 200 ns | 116.4 ns | ss_cold | 67.7 to 116.4 ns | extracted core |
+| settling | at most 200 ns | 116.5 ns | ss_cold | 67.6 to 116.5 ns | extracted core |
 | dc_gain | at least 66 dB | 75.0 dB | ff_hot | 75.0 to 75.7 dB | extracted core |
 | gain_swing_high, gain_swing_low (own) | at least 66 dB | 68.3 dB | ff_hot | 68.3 to 73.7 dB | extracted core |
-| output_cm_mismatch | within 15 mV | 7.19 mV | tt, sample 23 | -4.48 to 7.19 mV | extracted core |
-| output_cm | within 15 mV | 2.80 mV | ss_hot | 2.09 to 2.80 mV | extracted core |
+| output_cm_mismatch | within 15 mV | 5.86 mV | tt, sample 34 | -2.97 to 5.86 mV | extracted core |
+| output_cm | within 15 mV | 2.79 mV | ss_hot | 2.10 to 2.79 mV | extracted core |
 | inl | at most 0.05 % FS | 0.0111 % FS | ff_hot | 0.0008 to 0.0111 % FS | extracted core |
-| offset_mismatch | within 8 mV, mean and 3 sigma | 3.85 mV | tt | mean minus and plus 3 sigma -3.49 and 3.85 mV | extracted core |
+| offset_mismatch | within 8 mV, mean and 3 sigma | 4.23 mV | tt | mean minus and plus 3 sigma -3.92 and 4.23 mV | extracted core |
 | offset | within 8 mV | 0.0001 mV | ff_hot | nominal devices | extracted core |
 | noise (estimate from .noise) | at most 300 uVrms at 125 C | 276.9 uVrms | ff_hot | 256.7 to 276.9 uVrms, every corner at 125 C | extracted core |
 | supply_current | at most 0.8 mA at tt | 0.464 mA | tt | | extracted core |
@@ -119,7 +119,7 @@ gain of two without CDS.
 | test_pin_cm (stretch) | within 5 mV | -2.39 mV | ss_hot | -2.39 to -1.74 mV | extracted core |
 | testmode_readings (own) | at most 5 mV | 0.79 mV | ss_hot | 0.26 to 0.79 mV | extracted core |
 | testmode_levels (own) | at most 25 mV | 6.85 mV | ss_cold | 6.59 to 6.85 mV | extracted core |
-| model_agreement | at most 1 mV | 0.196 mV | ff_hot | 0.0083 to 0.196 mV | model against the extracted core |
+| model_agreement | at most 1 mV | 0.197 mV | ff_hot | 0.0086 to 0.197 mV | model against the extracted core |
 | thd (stretch) | at most -70 dBc | -83.3 dBc | ff_hot | -100.7 to -83.3 dBc | model |
 | sequencer_bench | 0 failures | 0 | | 222 checks (sequencer_checks, at least 6) | RTL in Icarus, around the model |
 | sequencer_reset | 0 unknown outputs | 0 | | | RTL in Icarus |
@@ -135,9 +135,9 @@ four, its reason in signoff/anafold.toml.
 
 | Row | Mode | Limit | Worst | Where | Range | Netlist |
 |---|---|---|---|---|---|---|
-| settling_sar | gains two and four, SAR client | at most 200 ns | 165.4 ns | ss_cold, gain four | 81.6 to 165.4 ns (gain two at most 147.6 ns) | extracted core |
-| settling_sar_gain1 | gain one, SAR client | at most 200 ns | 82.4 ns | ss_cold | 66.2 and 82.4 ns, ss_hot and ss_cold | extracted core |
-| settling_sar_cds | CDS at gain two, SAR client | at most 200 ns | 147.6 ns | ss_cold | 131.9 and 147.6 ns, ss_hot and ss_cold | extracted core |
+| settling_sar | gains two and four, SAR client | at most 200 ns | 165.6 ns | ss_cold, gain four | 81.4 to 165.6 ns (gain two at most 147.7 ns) | extracted core |
+| settling_sar_gain1 | gain one, SAR client | at most 200 ns | 82.7 ns | ss_cold | 66.4 and 82.7 ns, ss_hot and ss_cold | extracted core |
+| settling_sar_cds | CDS at gain two, SAR client | at most 200 ns | 147.7 ns | ss_cold | 131.9 and 147.7 ns, ss_hot and ss_cold | extracted core |
 | function_gain4 | gain four | at most 1 % FS | 0.074 % FS | ff_hot | 0.048 to 0.074 % FS | extracted core |
 | function_gain1 | gain one | at most 1 % FS | 0.019 % FS | ff_hot | 0.012 to 0.019 % FS | extracted core |
 | gain_error_modes (stretch) | gains four and one | none | -0.141 % | ff_hot, gain four | gain four -0.141 to -0.095 %, gain one -0.036 to -0.024 % | extracted core |
@@ -146,7 +146,7 @@ four, its reason in signoff/anafold.toml.
 | noise_cds (estimate from .noise) | CDS at gains one, two and four | at most 200 uVrms at the input at 125 C | 183.6 uVrms | ff_hot, gain two | 105.7 to 183.6 uVrms | extracted core |
 | dm_phase_margin_gain1 | gain one, with and without the SAR load | at least 60 deg | 92.2 deg | ff_hot, no SAR load | 92.2 to 98.6 deg | extracted core |
 | dm_phase_margin_cds | CDS phase 1, with and without the SAR load | at least 60 deg | 66.4 deg | ss_hot, SAR load on | 66.4 to 95.5 deg | extracted core |
-| cds_offset_mismatch | CDS at gain two | within 0.5 mV, mean and 3 sigma | 0.045 mV | tt | mean minus and plus 3 sigma -0.040 and 0.045 mV | extracted core |
+| cds_offset_mismatch | CDS at gain two | within 0.5 mV, mean and 3 sigma | -0.043 mV | tt | mean minus and plus 3 sigma -0.043 and 0.034 mV | extracted core |
 | cds_offset | CDS at gain two | within 0.5 mV | -0.0008 mV | ff_hot | nominal devices | extracted core |
 | mode_change | GAIN 00 to 01 in phase 2 | at most 0.05 % | 0.0010 % | ff_hot | 0.0001 and 0.0010 %, ss_cold and ff_hot | extracted core |
 
@@ -194,7 +194,8 @@ pair's gate area that Magic's rules for this kit count once more as wiring. With
 gate capacitance a side (34 fF a unit in the operating point of ota_ac at tt on the schematic)
 and the sampler's estimated 40 fF, the input node comes to about 0.35 pF, its budget.
 
-No row is pending. gain_swing_high, gain_swing_low, testmode_readings, testmode_levels,
+No row of either configuration is pending; signoff/pending holds one item of the project's own,
+the CI time (see CI time). gain_swing_high, gain_swing_low, testmode_readings, testmode_levels,
 control_nonoverlap, control_decode and the rows of the modes are rows of this project's own
 configuration. The four planted faults of signoff/anafold.toml were caught in the same run:
 the start-up kick wired to VBN (startup), the VK1 triode device drawn ten times too wide
@@ -226,10 +227,10 @@ cut of the mode register and its drivers. The parked-at-references row at a gain
 
 | DAC state at the start of phase 2 | Gain two | Gain four |
 |---|---|---|
-| plain 2 pF load (the specification's bench) | 116.4 ns | |
+| plain 2 pF load (the specification's bench) | 116.5 ns | |
 | reset to VCMO | 119.1 ns | |
 | both sides parked at 0 V | 120.8 ns | |
-| the previous sample (the client of settle_sar) | 147.6 ns | 165.4 ns |
+| the previous sample (the client of settle_sar) | 147.7 ns | 165.6 ns |
 | parked at the references, 0 V on one side and 2.4 V on the other | 168.6 ns (first-cut bias) | 189.7 ns |
 
 The stage therefore serves a SAR whose DAC is reset to VCMO, parked with both sides at one
@@ -275,9 +276,11 @@ Mismatch in the sampler, the CMFB and the control block alone moved the stage of
 before the wire loads moved to the top level and the start of the rig changed). `make mismatch-block BLOCK=cmfb` on the
 same netlists (300 seeds, every run converged) puts nearly all of the common-mode spread in the
 CMFB, whose VB replica reaches the output one for one: sigma 1.88 mV of the 1.96 mV with
-every block, from -5.13 to 5.10 mV, while its share of the offset stays below 0.00001 mV. The extracted cells deal new draws to the
-same seeds, and the 40-seed figures of the sign-off run above (-5.28 and 4.79 mV) agree with
-the 300-seed ones.
+every block, from -5.13 to 5.10 mV, while its share of the offset stays below 0.00001 mV. The extracted cells, and every change to a
+netlist, deal new draws to the same seeds. The 40-seed figures of the sign-off run above
+(-3.92 and 4.23 mV for the offset, -2.97 to 5.86 mV for the common mode) lie inside the
+300-seed ones. The offset bench now also reads the offset with CDS in a second cycle, so
+`make mismatch` gives it over the 300 seeds as well; that has not been run yet.
 
 ## Crossings of the ranges
 
@@ -338,7 +341,7 @@ one simulation at a time (about 18 minutes).
 | mode_change | bench/mode_change.sp | mode_change_pct, GAIN from 00 to 01 100 ns into a phase 2: that phase's sample against a held gain-two sample and the next against a held gain-four sample |
 | stage_cm | bench/stage_cm.sp | vocm_mv, the steady common mode of the worse input sign extrapolated from four cycles, with vocm_pos_mv, vocm_neg_mv and vocm_last_mv |
 | inl | bench/inl.sp | inl_pct over a 17-level staircase |
-| offset | bench/offset.sp | vos_mv with the inputs shorted |
+| offset | bench/offset.sp | vos_mv with the inputs shorted, then vos_cds_mv in the next cycle, CDS having risen in the first phase 2 |
 | testmode | bench/testmode.sp | the sequencer in Icarus (d_cosim, SETTLE_CYCLES = 2, READ_CYCLES = 4) drives the stage; done, the six test-pin readings, cm_error_mv, reading_error_mv, level_error_mv |
 | noise | bench/noise.sp | vn_uvrms, vn_phase1_uv and vn_phase2_uv |
 | noise_mode | bench/noise_mode.sp | vn_in_uv, vn_in_phase1_uv and vn_in_phase2_uv referred to the input, in any mode, with the SAR's DAC off the outputs in the CDS phase 1 |
@@ -355,10 +358,12 @@ one simulation at a time (about 18 minutes).
 Every whole-stage transient includes bench/rig.inc, which adds the 2 pF SAR loads to
 bench/rig_core.inc. The core of the rig holds the supplies, the 1 kohm references, the 200 ohm
 inputs, the mode pins and VREF from the deck parameters gain (1, 2 or 4, default 2) and cds
-(0 or 1, default 0), and the converged start: an initial condition on VCMFB at the VB of an
-operating point solved just before, a common-mode servo on the output ports that is released
-at the first time step, and initial conditions that start the mode register of control in the
-state of the mode pins. A row runs a bench in a mode with signoff's at key. Every bench probes ports
+(0 or 1, default 0), and the converged start: a servo that holds VCMFB at the CMFB's VB and
+another that holds the common mode of the output ports at VCMO, both in the operating point and
+released at the first time step, and initial conditions that start the mode register of control
+in the state of the mode pins. A bench that changes the gain or CDS during the run sets
+gain_next or cds_next and t_next. Decks that read the outputs at fixed instants let the time
+step grow to 10 ns between clock edges, the settle decks to 1 ns. A row runs a bench in a mode with signoff's at key. Every bench probes ports
 and the nets between cells only. bench/inl.sp and bench/testmode.sp are generated by
 bench/generate.py. The testmode bench runs the sequencer in Icarus from
 build/cosim/testmode_sequencer.vvp, which `make cosim` compiles from bench/testmode_sequencer.sv
@@ -367,39 +372,46 @@ startup benches into figures, and tests/ holds the tests of every script.
 
 ## CI time
 
-`.ci/run` of commit 59b89f4, in a fresh clone with an empty HOME and the shared folder beside
-it, took 67 min 44 s of wall time and 28,664 CPU seconds (user 477 min 44 s) on this 8-core
-machine, exit 0, with both configurations at SIGNOFF PASS and 328 tests passed. This is more
-than twice the 30 minutes aimed at, and it is listed in signoff/pending. The release before the
-modes took 17 to 19 minutes and about 7,500 CPU seconds. The longest single run was testmode
-at ss_cold, 888 s, against about 8 minutes aimed at. The 300-seed, crossing and plot targets
-are not part of CI.
+`.ci/run` of commit 04a3b1d, in a fresh clone with an empty HOME and the shared folder beside
+it, took 33 min 24 s of wall time and 14,190 CPU seconds of user time (236 min 30 s, and 68 s
+of system time) on this 8-core machine, exit 0, with both configurations at SIGNOFF PASS and
+328 tests passed. That is 3 min 24 s over the 30 minutes aimed at, which stays listed in
+signoff/pending. The run of commit 59b89f4, the first with the modes, took 67 min 44 s and
+28,664 CPU seconds; the release before the modes took 17 to 19 minutes and about 7,500 CPU
+seconds. The rows ran for 30 min 14 s with eight runs at a time, the planted faults for 148 s
+after them, and the set-up, the core configuration, which ran beside the rows, and the tests
+for the rest. The longest single run was testmode at ss_cold, 556 s.
 
-Two things doubled the time. The mode register, the switch drivers of the three groups and
-their busy detectors take control from 214 to 508 transistors and the whole stage from 590 to
-950 with the extracted OTA, which keeps one device for each finger. One whole-stage clock
-cycle (the offset bench at tt) took 42 s in place of 20 s with the extracted OTA, measured with
-ngspice's rusage. The rows of the modes added 88 whole-stage runs. The bench lengths and
-sample counts of the specification's rows were kept. The costly mode rows run at their worst
-corners where a reason allows it (settling with the SAR client at a gain of one and with CDS,
-INL of the modes, the mode change), and the gains of two and four of the SAR client at every
-corner. The heaviest benches of the run were
+The mode register, the switch drivers of groups A, B and C and their busy detectors had taken
+the whole stage from 590 to 956 transistors (each instance counted once, the extracted OTA
+with one device for each finger), and the rows of the modes added 88 whole-stage runs. ngspice's
+rusage of one offset run at tt put 85% of the time in loading the device equations, and the
+time steps at the deck's 1 ns between the clock edges, with about 300 steps at each edge of the
+logic. The time was halved without changing a bench's length or a row's sample count
+(doc/failures.rst): the decks that read the outputs at fixed instants let the step grow to
+10 ns between edges and the settle decks to 1 ns, the selection drivers of control lost their
+delay-matched pairs (control 510 to 438 transistors, the stage 884), every run solves one
+operating point in place of two, and the offset bench reads the offset without and with CDS
+in one run of two cycles. The heaviest benches of the run were
 
 | Bench | Runs | Seconds |
 |---|---|---|
-| stage_cm | 4 corners and 40 mismatch samples of 1.95 us | 7,114 |
-| offset | 4 corners and 40 mismatch samples of 0.5 us, without and with CDS | 5,100 |
-| inl | 4 corners of 8.5 us, and 4 more at gains one and four | 4,290 |
-| testmode | 4 corners of 16.5 us with the sequencer in Icarus | 3,389 |
-| settle_sar | 12 runs of 3.5 us | 2,117 |
-| stage | 4 corners of 2 us at each of the three gains | 2,099 |
-| model | 4 corners: block runs, the step on the transistors to 0.96 us, two model runs | 1,218 |
-| control | 4 corners of 7 us | 1,151 |
-| settle | 4 corners of 3.5 us | 970 |
+| stage_cm | 4 corners and 40 mismatch samples of 1.95 us | 3,027 |
+| testmode | 4 corners of 16.5 us with the sequencer in Icarus | 2,107 |
+| inl | 4 corners of 8.5 us, and 4 more at gains one and four | 2,081 |
+| offset | 4 corners and 40 mismatch samples of 1 us, without and then with CDS | 1,838 |
+| settle_sar | 12 runs of 3.5 us | 1,053 |
+| stage | 4 corners of 2 us at each of the three gains | 874 |
+| model | 4 corners: block runs, the step on the transistors to 0.96 us, two model runs | 874 |
+| control | 4 corners of 7 us | 740 |
+| settle | 4 corners of 3.5 us | 410 |
 
 Each figure is the sum of the wall times of the runs of one bench, each run single-threaded,
-with eight runs at a time. The remaining benches took 1,375 seconds together. The four planted
-faults took 292 s of wall time after the rows.
+with eight runs at a time. The remaining benches took 845 seconds together. The 300-seed,
+crossing and plot targets are not part of CI. With the runs packed eight at a time the rows
+take the CPU time over eight, so a shorter CI needs fewer device evaluations: the 438
+transistors of control are half of the stage, and a leaner mode register and group drivers are
+the next place to look.
 
 ## Documents
 
