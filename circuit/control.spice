@@ -81,7 +81,7 @@ xr2 PHI2 hold2 req2b VDD VSS control_nor2 wn=1u wp=4u  ; drives xg2 and xk1
 
 * cross-coupled phase gates
 xg1 req1b busy2 gate1 VDD VSS control_nor2 wn=0.95u wp=3.6u  ; drives the p1e, p1c and p1o chains, the delay and the busy gate
-xg2 req2b busy1 gate2 VDD VSS control_nor2 wn=1.35u wp=5.1u  ; drives the p2 chain, four group chains and the busy gate
+xg2 req2b busy1 gate2 VDD VSS control_nor2 wn=1.35u wp=5.1u  ; drives the p2 chain, the group buffer and the busy gate
 
 * phase 1 busy until p1e, p1c, p1o and every selection output are low
 * the detectors switch near the nmos threshold, so a runt left by a hold edge that would
@@ -148,28 +148,19 @@ xo9 p1ov P1O VDD VSS control_inv wn=1.2u wp=3u  ; as xo4
 xo10 p1ou P1OB VDD VSS control_inv wn=1.2u wp=3u  ; as xo4
 
 * group drivers for phase 2
-* each nand stands in for xf1 at half the load
-* the nand is kept small to spare gate2, and its wide pmos lets the group outputs fall with p2
-xbo1 gate2 gain_fourb bon VDD VSS control_nand2 wn=0.8u wp=1.4u  ; drives the inverter and pass gate below
-xbo2 bon bou VDD VSS control_inv wn=0.5u wp=1.25u  ; fan-out of three into the driver
-xbo3 bon bov VDD VSS control_tg wn=0.5u wp=1.25u  ; delay match to xbo2
-xbo4 bov BO VDD VSS control_inv wn=1.5u wp=4u  ; 1 ns edges into 150 fF at ss cold
-xbo5 bou BOB VDD VSS control_inv wn=1.5u wp=4u  ; same as xbo4
-xbc1 gate2 gain_four bcn VDD VSS control_nand2 wn=0.8u wp=1.4u  ; as xbo1
-xbc2 bcn bcu VDD VSS control_inv wn=0.5u wp=1.25u  ; as xbo2
-xbc3 bcn bcv VDD VSS control_tg wn=0.5u wp=1.25u  ; as xbo3
-xbc4 bcv BC VDD VSS control_inv wn=1.5u wp=4u  ; as xbo4
-xbc5 bcu BCB VDD VSS control_inv wn=1.5u wp=4u  ; as xbo4
-xco1 gate2 gain_one con VDD VSS control_nand2 wn=0.8u wp=1.4u  ; as xbo1
-xco2 con cou VDD VSS control_inv wn=0.5u wp=1.25u  ; as xbo2
-xco3 con cov VDD VSS control_tg wn=0.5u wp=1.25u  ; as xbo3
-xco4 cov CO VDD VSS control_inv wn=1.5u wp=4u  ; as xbo4
-xco5 cou COB VDD VSS control_inv wn=1.5u wp=4u  ; as xbo4
-xcc1 gate2 gain_oneb ccn VDD VSS control_nand2 wn=0.8u wp=1.4u  ; as xbo1
-xcc2 ccn ccu VDD VSS control_inv wn=0.5u wp=1.25u  ; as xbo2
-xcc3 ccn ccv VDD VSS control_tg wn=0.5u wp=1.25u  ; as xbo3
-xcc4 ccv CC VDD VSS control_inv wn=1.5u wp=4u  ; as xbo4
-xcc5 ccu CCB VDD VSS control_inv wn=1.5u wp=4u  ; as xbo4
+* a buffer of gate2 of its own spares the p2 chain the load of the four nands; each nand drives
+* its switches' pmos gates itself and one inverter the nmos gates, so the nmos turns off last
+* and the busy detectors, which watch the nmos gates, see the later edge
+xg2n gate2 g2n VDD VSS control_inv wn=0.5u wp=1.25u  ; small, a light load on gate2
+xg2q g2n g2q VDD VSS control_inv wn=1.5u wp=4u  ; fan-out of about five into the four nands
+xbo1 g2q gain_fourb BOB VDD VSS control_nand2 wn=3u wp=4u  ; 1 ns edges into 150 fF at ss cold, and one inverter
+xbo2 BOB BO VDD VSS control_inv wn=1.5u wp=4u  ; 1 ns edges into 150 fF at ss cold
+xbc1 g2q gain_four BCB VDD VSS control_nand2 wn=3u wp=4u  ; as xbo1
+xbc2 BCB BC VDD VSS control_inv wn=1.5u wp=4u  ; as xbo2
+xco1 g2q gain_one COB VDD VSS control_nand2 wn=3u wp=4u  ; as xbo1
+xco2 COB CO VDD VSS control_inv wn=1.5u wp=4u  ; as xbo2
+xcc1 g2q gain_oneb CCB VDD VSS control_nand2 wn=3u wp=4u  ; as xbo1
+xcc2 CCB CC VDD VSS control_inv wn=1.5u wp=4u  ; as xbo2
 
 * delayed phase 1
 * same fast rise as p1e, released about 2 ns after it through the resistor
