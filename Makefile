@@ -8,7 +8,8 @@ export PDK_ROOT
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 BLOCK ?= ota
 CROSSINGS := ss_cold_high ff_hot_low ss_passive_fast ff_passive_slow
-CROSSING_BENCHES := ota_ac ota_loop cm_loop startup control offset stage settle stage_cm inl noise testmode model
+CROSSING_BENCHES := ota_ac ota_loop cm_loop startup control offset stage settle stage_cm inl noise testmode model \
+  settle_sar noise_mode mode_loop mode_change overrange
 comma := ,
 space := $(empty) $(empty)
 
@@ -84,6 +85,14 @@ plots: setup layout
 	signoff sim -j 1 signoff/anafold.toml noise --corner tt,ss_cold,ss_hot,ff_hot --out $(PLOTS)/noise
 	python3 scripts/plot_noise.py doc/noise.png \
 	  $(foreach corner,tt ss_cold ss_hot ff_hot,$(PLOTS)/noise/spec/noise/$(corner)_temp_125)
+	signoff sim -j 1 signoff/anafold.toml settle --corner ss_cold --at gain=1 --samples 0 --out $(PLOTS)/settle_gain1
+	signoff sim -j 1 signoff/anafold.toml settle --corner ss_cold --at gain=2 --samples 0 --out $(PLOTS)/settle_gain2
+	signoff sim -j 1 signoff/anafold.toml settle --corner ss_cold --at gain=4 --samples 0 --out $(PLOTS)/settle_gain4
+	signoff sim -j 1 signoff/anafold.toml settle_sar --corner ss_cold --at gain=4 --samples 0 --out $(PLOTS)/settle_sar_gain4
+	python3 scripts/plot_settle_modes.py doc/settle_gains_ss_cold.png \
+	  $(foreach gain,1 2 4,$(PLOTS)/settle_gain$(gain)/spec/settle/ss_cold_gain_$(gain).0)
+	python3 scripts/plot_settle_modes.py doc/settle_sar_gain4_ss_cold.png \
+	  $(PLOTS)/settle_gain4/spec/settle/ss_cold_gain_4.0 $(PLOTS)/settle_sar_gain4/spec/settle_sar/ss_cold_gain_4.0
 
 # 300 fixed seeds of offset and stage_cm on the schematic, outside CI
 mismatch: setup

@@ -17,6 +17,10 @@ vhold HOLDS 0 0
 
 .control
 set num_threads=1
+op
+let vb_start = v(xdut.vb)
+alterparam vcmfb_start = $&vb_start
+reset
 save v(OUTP) v(OUTN) v(VCMO0) v(PHI1) v(PHI2)
 tran 0.5n 4u
 let voc = (v(OUTP) + v(OUTN))/2 - v(VCMO0)

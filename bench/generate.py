@@ -65,6 +65,10 @@ vhold HOLDS 0 0
 
 .control
 set num_threads=1
+op
+let vb_start = v(xdut.vb)
+alterparam vcmfb_start = $&vb_start
+reset
 save v(OUTP) v(OUTN)
 tran 1n 8.5u 0 10n
 let vod = v(OUTP) - v(OUTN)
@@ -105,6 +109,7 @@ def testmode_deck():
 
 vinp INP0 0 1.2
 vinn INN0 0 1.2
+.csparam gain_set = {{gain}}
 
 vphi1 PHI1S 0 PULSE({{dvdd}} 0 240n 1n 1n 254n 500n)
 vphi2 PHI2S 0 PULSE(0 {{dvdd}} 245n 1n 1n 244n 500n)
@@ -113,8 +118,9 @@ vtest TESTS 0 PWL(0 0 100n 0 101n {{dvdd}})
 
 * sequencer with SETTLE_CYCLES = {SETTLE_CYCLES} and READ_CYCLES = {READ_CYCLES}, in Icarus; its outputs
 * reach the stage at DVDD through the rig's source resistors
-* the sequencer is in from the operating point on; sequencer = 0 ties its outputs low instead
-.param sequencer = 1
+* An Icarus simulation starts only once in an ngspice process and the rig's reset would start it
+* again, so the operating point that finds VB runs with the logic inputs tied low instead.
+.param sequencer = 0
 .model logic_in adc_bridge(in_low={{dvdd/2}} in_high={{dvdd/2}})
 .model logic_out dac_bridge(out_low=0 out_high={{dvdd}} t_rise=1n t_fall=1n)
 .model anafold_seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/testmode_sequencer.vvp"]
@@ -138,6 +144,11 @@ rtout TOUT 0 1meg
 
 .control
 set num_threads=1
+op
+let vb_start = v(xdut.vb)
+alterparam vcmfb_start = $&vb_start
+alterparam sequencer = 1
+reset
 save v(OUTP) v(OUTN) v(TOUT) v(DONE)
 tran 2n {ends[1]}n 0 10n
 let voc = (v(OUTP) + v(OUTN))/2
@@ -163,8 +174,12 @@ let level_error_mv = 1e3*vecmax(lv)
 {differences("tp", [(f"tout_{reading}", level) for reading, level in EXPECTED])}
 let pin_error_mv = 1e3*vecmax(tp)
 let done = (done_before lt 0.2) * (done_after gt 0.9) * (pin_error_mv lt {PASS_MV})
+
+* gain from the two reference configurations, each a step of VREF - VCMO = 1.2 V / G
+let ref_gain = ((tout_p1 - tout_n1) - (tout_p2 - tout_n2))/(2*1.2/gain_set)
+let ref_gain_error_pct = 100*(ref_gain/gain_set - 1)
 print tout_p0 tout_n0 tout_p1 tout_n1 tout_p2 tout_n2
-print cm_error_mv reading_error_mv level_error_mv pin_error_mv done
+print cm_error_mv reading_error_mv level_error_mv pin_error_mv done ref_gain ref_gain_error_pct
 .endc
 .end
 """

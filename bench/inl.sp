@@ -37,6 +37,10 @@ vhold HOLDS 0 0
 
 .control
 set num_threads=1
+op
+let vb_start = v(xdut.vb)
+alterparam vcmfb_start = $&vb_start
+reset
 save v(OUTP) v(OUTN)
 tran 1n 8.5u 0 10n
 let vod = v(OUTP) - v(OUTN)

@@ -19,6 +19,10 @@ vhold HOLDS 0 0
 
 .control
 set num_threads=1
+op
+let vb_start = v(xdut.vb)
+alterparam vcmfb_start = $&vb_start
+reset
 save v(OUTP) v(OUTN)
 tran 1n 1000n 0 10n
 let vod = v(OUTP) - v(OUTN)

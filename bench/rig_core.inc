@@ -37,14 +37,14 @@ rcds CDSS CDS 100
 
 xdut VDD 0 DVDD INP INN VCMO VREF OUTP OUTN TOUT PHI1 PHI2 CFG0 CFG1 TSEL0 TSEL1 HOLD GAIN0 GAIN1 CDS anafold
 
-* The top-source gate VCMFB floats at DC. In the operating point a servo holds it at the CMFB's
-* own VB and another holds the outputs' common mode at VCMO, so the CMFB capacitors start with
-* their steady charge. Both are released at the first time step. The common-mode gain at DC is
-* so high that the outputs would otherwise sit at a rail; an initial condition on OUTP in place of
-* the servo lost the operating point of about one mismatch run in forty. The VCMFB servo takes
-* the place of an .ic at a VB solved by an operating point of its own, which cost a second
-* operating point in every run and gave the same offset within 0.01 uV at tt.
-bcmfb xdut.vcmfb 0 I = 1*v(START)*(v(xdut.vcmfb) - v(xdut.vb))
+* The top-source gate VCMFB floats at DC. The operating point holds it at vcmfb_start, which each
+* deck sets to the solved VB before its transient, and a servo on the outputs holds their common
+* mode at VCMO, so the CMFB capacitors start with their steady charge. Both are released at the
+* first time step. The common-mode gain at DC is so high that the outputs would otherwise sit at
+* a rail; an initial condition on OUTP in place of the servo lost the operating point of about
+* one mismatch run in forty.
+.param vcmfb_start = {vdd - 1.05}
+.ic v(xdut.vcmfb) = {vcmfb_start}
 vstart START 0 PWL(0 1 1p 0)
 bstartp OUTP 0 I = 1m*v(START)*((v(OUTP) + v(OUTN))/2 - 1.2)
 bstartn OUTN 0 I = 1m*v(START)*((v(OUTP) + v(OUTN))/2 - 1.2)

@@ -20,6 +20,10 @@ vhold HOLDS 0 0
 
 .control
 set num_threads=1
+op
+let vb_start = v(xdut.vb)
+alterparam vcmfb_start = $&vb_start
+reset
 set wr_singlescale
 set wr_vecnames
 save v(OUTP) v(OUTN) v(PHI2)

@@ -39,6 +39,10 @@ xdacn DACN 0 cap_cmim w=36.5u l=36.5u
 
 .control
 set num_threads=1
+op
+let vb_start = v(xdut.vb)
+alterparam vcmfb_start = $&vb_start
+reset
 set wr_singlescale
 set wr_vecnames
 save v(OUTP) v(OUTN) v(PHI2)

@@ -19,6 +19,10 @@ vhold HOLDS 0 0
 
 .control
 set num_threads=1
+op
+let vb_start = v(xdut.vb)
+alterparam vcmfb_start = $&vb_start
+reset
 save v(OUTP) v(OUTN) v(VCMO0) v(PHI2) i(vdd)
 tran 0.5n 2u 0 10n
 let vod = v(OUTP) - v(OUTN)

@@ -15,6 +15,10 @@ vhold HOLDS 0 0
 
 .control
 set num_threads=1
+op
+let vb_start = v(xdut.vb)
+alterparam vcmfb_start = $&vb_start
+reset
 save v(OUTP) v(OUTN) v(VCMO0)
 tran 0.5n 1950n 0 10n
 let voc = (v(OUTP) + v(OUTN))/2 - v(VCMO0)

@@ -7,13 +7,18 @@ IHP SG13G2. It drives the 10-bit, 2 MS/s SAR converter of a microcontroller and 
 125 C. A folded-cascode OTA with a PMOS input pair closes the loop around 2 pF sampling and
 1 pF feedback capacitors per side, and a dynamic switched-capacitor CMFB holds the output
 common mode at VCMO. Every analog device is an sg13_hv transistor, a cap_cmim capacitor or an
-rppd resistor. A test mode routes either output to one pin for a wafer-sort tester.
+rppd resistor. Two pins select a gain of one or four in place of two, and a third pin turns
+on correlated double sampling (CDS) of the OTA offset. A test mode routes either output to
+one pin for a wafer-sort tester.
 
-This edition describes the stage of commit bab40a0, before the gains of one and four, CDS and
-the 30% larger bias reference came in. Its pin table lacks GAIN0, GAIN1 and CDS (tie them low
-for the stage described here), and its characteristics have not been made again on the
-present circuit, whose figures are in the README (the larger bias reference raises the supply
-current at tt from 0.36 to 0.46 mA and shortens the settling at ss_cold from 138 to 116 ns).
+This edition describes two states of the stage. The mode pins GAIN1, GAIN0 and CDS in the
+block diagram and the pin table, and the Modes section, describe the stage of commit 04a3b1d,
+which added the gains of one and four, CDS and a 30% larger bias reference. The figures of the
+Modes section come from the sign-off run of that commit, except where a figure names another
+run. Every other section describes the stage of commit bab40a0, which had no mode pins, and
+its figures and curves were not made again on the later circuits. The larger bias reference
+raises the supply current at tt from 0.36 to 0.46 mA and shortens the settling at ss_cold
+from 138 to 116 ns.
 
 Block diagram
 -------------
@@ -33,8 +38,8 @@ Block diagram
              |                 |          +------+
              |                 |          | bias |  VBT VK1 VK2 VBN to ota and cmfb
     +--------+-----------------+--+       +------+
-    |          control            |<-- lshift x7 <-- PHI1 PHI2 CFG1 CFG0 TSEL1 TSEL0 HOLD
-    +-----------------------------+
+    |          control            |<-- lshift x10 <-- PHI1 PHI2 CFG1 CFG0 TSEL1 TSEL0 HOLD
+    +-----------------------------+                   GAIN1 GAIN0 CDS
 
 The OTA and the CMFB are the drawn core. The bias generator, sampler, test multiplexer, level
 shifters and control block are simulated from their schematic netlists.
@@ -84,6 +89,12 @@ Pins
    * - HOLD
      - logic input
      - Keeps the stage in phase 2 while asserted, so the outputs are held as DC.
+   * - GAIN1, GAIN0
+     - logic input
+     - Gain selection (see Modes).
+   * - CDS
+     - logic input
+     - Correlated double sampling of the OTA offset while high (see Modes).
 
 .. list-table::
    :header-rows: 1
@@ -150,13 +161,13 @@ testbenches.
      - 1.8
      -
      - V
-     - 1 kohm source
+     - 1 kohm source, gain of two
    * - Differential input, VINP - VINN
      - -0.6
      -
      - 0.6
      - V
-     - 200 ohm per input, common mode 1.2 V
+     - 200 ohm per input, common mode 1.2 V, gain of two
    * - Clock frequency
      -
      - 2
@@ -249,6 +260,352 @@ control block and the level shifters.
      - 3.44
      - 5.71
      - ns
+
+Modes
+-----
+
+The sampler holds twelve unit cap_cmim capacitors of 0.25 pF on each side in three groups,
+A (0.75 pF), B (0.25 pF) and C (2 pF). The top plates of every group stay on the OTA input of
+their side (XP or XN), and a group changes its role only through the switches on its bottom
+plate. With GAIN0, GAIN1 and CDS low the stage is the specified gain-of-two stage, and every
+row of the specification is judged in that state. The specification sets no limit for the
+other modes, so the limits in this section are the project's own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 18 66
+
+   * - Pin
+     - Type
+     - Function
+   * - GAIN1, GAIN0
+     - logic input, DVDD
+     - Gain selection (table below).
+   * - CDS
+     - logic input, DVDD
+     - Correlated double sampling of the OTA offset while high.
+
+Each mode pin reaches the control block through a level shifter of its own. The control block
+registers the three pins at the end of each phase 2, as phase 1 begins, so a pin can change at
+any time and the new mode takes effect from the next whole cycle. The mode does not change
+while HOLD is asserted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 8 30 32 16
+
+   * - GAIN1 GAIN0
+     - Gain
+     - Phase 1
+     - Phase 2
+     - Feedback factor
+   * - 0 0, 1 1
+     - 2
+     - C samples, A and B are reset to VCMO
+     - C to VCMO, A and B on the output
+     - 0.30
+   * - 0 1
+     - 4
+     - A, B and C sample
+     - A on the output, B and C to VCMO
+     - 0.22
+   * - 1 0
+     - 1
+     - A, B and C sample
+     - A, B and C on the output
+     - 0.90
+
+At a gain of two, C is the sampling capacitor Cs and A with B is the feedback capacitor Cf, as
+described under Normal operation. Gains of four and one are flip-around configurations, in
+which the feedback groups sample the input as well:
+
+::
+
+    VOUTP - VOUTN = ((Cs + Cf) / Cf) (VINP - VINN)
+
+with Cs + Cf = 3 pF and Cf = 0.75 pF at a gain of four or 3 pF at a gain of one. Every group
+that samples takes the phase-1 input selected by CFG.
+
+Input range and reference
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every gain keeps the 2.4 V differential full scale at the output, so the input range on each
+input is VCMO plus and minus 0.6 V / G. The reference configurations step the differential
+output by G (VREF - VCMO), so a tester that reads them at a gain G sets VREF to
+VCMO + 1.2 V / G. The test sequencer and the readings under Test mode are those of a gain of
+two. No run of this edition covers an input beyond the range at a gain of one or four, where
+the step at the phase-2 edge can pull the OTA input below VSS.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 34 24 32
+
+   * - Gain
+     - Input range on each input
+     - Differential input
+     - VREF for the reference steps, VCMO at 1.2 V
+   * - 1
+     - VCMO - 0.6 V to VCMO + 0.6 V
+     - -1.2 to 1.2 V
+     - 2.4 V
+   * - 2
+     - VCMO - 0.3 V to VCMO + 0.3 V
+     - -0.6 to 0.6 V
+     - 1.8 V
+   * - 4
+     - VCMO - 0.15 V to VCMO + 0.15 V
+     - -0.3 to 0.3 V
+     - 1.5 V
+
+Correlated double sampling
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With CDS high the top plates are connected to the output of their own side in phase 1 instead
+of to VCMO, and the output short stays open. The OTA then sits in unity feedback and its offset
+is stored on every capacitor on the input node, so the offset cancels in phase 2 at every gain.
+The bottom plates are switched as without CDS. The price is the OTA noise of the unity-gain
+phase 1, which is frozen on the input node together with the offset.
+
+Characteristics of the modes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The figures below come from the sign-off run of commit 04a3b1d (``.ci/run`` on a fresh clone,
+both configurations at SIGNOFF PASS), with the OTA and CMFB extracted from their layouts
+(capacitance only) and the other blocks as schematic netlists. Each figure comes from the row
+of that run named in the last column. Min and max are the extremes over the four corners
+unless the row names fewer. The noise is referred to the input and is an estimate from
+.noise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 38 9 9 8 11 25
+
+   * - Parameter
+     - Min
+     - Max
+     - Unit
+     - Limit
+     - Row, corners
+   * - Settling of the 2.4 V differential step to 0.05% with the SAR client, gains two and
+       four
+     - 81.4
+     - 165.6
+     - ns
+     - at most 200
+     - settling_sar, worst at gain four and ss_cold, gain two at most 147.7
+   * - The same at a gain of one
+     - 66.4
+     - 82.7
+     - ns
+     - at most 200
+     - settling_sar_gain1, ss_hot and ss_cold
+   * - The same with CDS at a gain of two
+     - 131.9
+     - 147.7
+     - ns
+     - at most 200
+     - settling_sar_cds, ss_hot and ss_cold
+   * - Largest error of the sampled output against G VID, gain four
+     - 0.048
+     - 0.074
+     - % FS
+     - at most 1
+     - function_gain4, worst at ff_hot
+   * - The same at a gain of one
+     - 0.012
+     - 0.019
+     - % FS
+     - at most 1
+     - function_gain1, worst at ff_hot
+   * - Static gain error against four (stretch)
+     - -0.141
+     - -0.095
+     - %
+     - none
+     - gain_error_modes, worst at ff_hot
+   * - Static gain error against one (stretch)
+     - -0.036
+     - -0.024
+     - %
+     - none
+     - gain_error_modes
+   * - Endpoint INL over a 2.4 Vpp differential output, gains one and four
+     - 0.0014
+     - 0.0146
+     - % FS
+     - at most 0.05
+     - inl_modes, ss_hot and ff_hot, worst at gain four and ff_hot
+   * - Input noise at 125 C, gains one and four
+     - 81.1
+     - 136.9
+     - uVrms
+     - at most 150
+     - noise_modes, tt, ss_hot and ff_hot, worst at gain one and ff_hot
+   * - Input noise at 125 C with CDS, gains one, two and four
+     - 105.7
+     - 183.6
+     - uVrms
+     - at most 200
+     - noise_cds, tt, ss_hot and ff_hot, worst at gain two and ff_hot
+   * - Phase margin, differential loop at a gain of one, with and without the SAR load
+     - 92.2
+     - 98.6
+     - deg
+     - at least 60
+     - dm_phase_margin_gain1, worst at ff_hot without the load
+   * - Phase margin of the CDS phase 1, with and without the SAR load
+     - 66.4
+     - 95.5
+     - deg
+     - at least 60
+     - dm_phase_margin_cds, worst at ss_hot with the load
+   * - Input-referred offset with CDS at a gain of two, mean minus and plus 3 sigma of 40
+       seeds
+     - -0.043
+     - 0.034
+     - mV
+     - within 0.5
+     - cds_offset_mismatch, tt
+   * - Input-referred offset with CDS at a gain of two, nominal devices
+     - -0.0008
+     -
+     - mV
+     - within 0.5
+     - cds_offset, the largest magnitude, at ff_hot
+   * - Error of a sample when GAIN changes from 00 to 01 100 ns into phase 2
+     - 0.0001
+     - 0.0010
+     - %
+     - at most 0.05
+     - mode_change, ss_cold and ff_hot
+
+The mode-change row compares the sample of the phase in which GAIN changes with a held
+gain-two sample and the sample of the next cycle with a held gain-four sample. The phase
+margin of the CDS phase 1 is lowest with the SAR's DAC on the outputs (94.7 deg without it at
+ss_hot), because the top-plate switch between each output and the input node adds a lag that
+grows with the load.
+
+Offset against noise
+~~~~~~~~~~~~~~~~~~~~
+
+CDS holds the input-referred offset at a gain of two within 0.05 mV (mean minus and plus
+3 sigma of 40 seeds), against -3.92 and 4.23 mV without it (offset_mismatch in the same run),
+and costs noise. The noise is the sum in power of a phase-1 part, the charge frozen on the
+input node, and a phase-2 part from the OTA and the switches. CDS leaves the phase-2 part as it
+is and raises the phase-1 part at tt from 65.6 to 98.3 uV at gains of one and four and to
+150.6 uV at a gain of two. A gain of two pays the most, because the frozen charge reaches the
+input as (Cs + Cf + Cp) / (G Cf), which is 1.7 at a gain of two against 1.1 at gains of one
+and four (Cp is the 0.35 pF rest of the input node). In the CDS phase 1 the SAR's DAC is off
+the outputs, as a SAR that converts in phase 1 has it. The noise rows run ss_cold at 125 C,
+which gives the figures of ss_hot.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Input noise at 125 C (uVrms)
+     - tt
+     - ss_hot
+     - ff_hot
+   * - Gain one
+     - 131.4
+     - 129.0
+     - 136.9
+   * - Gain one, CDS
+     - 150.4
+     - 145.8
+     - 157.1
+   * - Gain two
+     - 132.4
+     - 128.4
+     - 138.5
+   * - Gain two, CDS
+     - 174.7
+     - 165.7
+     - 183.6
+   * - Gain four
+     - 83.8
+     - 81.1
+     - 87.6
+   * - Gain four, CDS
+     - 111.2
+     - 105.7
+     - 116.7
+
+The gain-two row without CDS is the noise row of the specification in the same run (264.8,
+256.7 and 276.9 uVrms at the output) divided by two. CDS therefore adds about 14% to the input
+noise at a gain of one and about a third at gains of two and four.
+
+SAR client
+~~~~~~~~~~
+
+The specified load is a plain 2 pF on each output, but a SAR converter's DAC keeps its charge
+from one sample to the next. The settle_sar testbench puts such a client on each output: a
+transmission-gate track switch of about 100 ohm at VCMO, on during phase 2 with its clock 3 ns
+after PHI2, and 2 pF of cap_cmim on the DAC side that is never reset. Each measured step
+therefore starts with the DAC at the opposite full-scale level. The table gives the settling
+time at ss_cold for each state in which the DAC can come back at the start of phase 2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 24 24
+
+   * - DAC state at the start of phase 2
+     - Gain two (ns)
+     - Gain four (ns)
+   * - Plain 2 pF load, the specification's testbench
+     - 116.5
+     -
+   * - Reset to VCMO
+     - 119.1
+     -
+   * - Both sides parked at 0 V
+     - 120.8
+     -
+   * - The previous sample, the client of settle_sar
+     - 147.7
+     - 165.6
+   * - Parked at the references, 0 V on one side and 2.4 V on the other
+     - 168.6
+     - 189.7
+
+The plain-load and previous-sample rows come from the sign-off run of commit 04a3b1d. The
+other rows come from a variant of the client testbench that the project does not keep, run
+once at ss_cold with ``signoff sim`` on the extracted core with an earlier cut of the mode
+register and its drivers, and the parked-at-references figure at a gain of two was made
+before the bias reference was raised by 30%.
+
+The stage serves a SAR whose DAC is reset to VCMO, parked with both sides at one level, or left
+holding the previous sample, with the margins of the settling_sar rows. A DAC parked at its
+references costs about 20 to 24 ns more than one that keeps its sample and leaves about 10 ns
+of margin at a gain of four at ss_cold. No row covers that state.
+
+Settling curves
+~~~~~~~~~~~~~~~
+
+The curves are made by ``make plots`` (scripts/plot_settle_modes.py) from their own
+``signoff sim`` runs at ss_cold, the slowest corner, with the OTA and CMFB extracted from their
+layouts and the other blocks as schematic netlists. They were made on the circuits of commit
+908de62, whose control block differs from that of the sign-off run in the drivers of the
+groups. The settling times that these runs printed at a gain of two with the plain load
+(116.6 ns) and at a gain of four with the SAR client (165.5 ns) are within 0.1 ns of the
+sign-off run.
+
+.. figure:: settle_gains_ss_cold.png
+
+   Settling error of the full-scale step at gains of one, two and four with the plain 2 pF
+   load at ss_cold, from ``signoff sim -j 1 signoff/anafold.toml settle --corner ss_cold
+   --at gain=1 --samples 0`` and the same at gain=2 and gain=4 (extracted core). The output
+   is settled 52.8, 116.6 and 133.2 ns after PHI2 rises. The spikes 255 ns into the phase are
+   the feedthrough of the input step that the testbench applies while phase 2 is held.
+
+.. figure:: settle_sar_gain4_ss_cold.png
+
+   Settling error at a gain of four at ss_cold with the plain 2 pF load and with the SAR
+   client, from the gain=4 run above and ``signoff sim -j 1 signoff/anafold.toml settle_sar
+   --corner ss_cold --at gain=4 --samples 0`` (extracted core). The DAC that comes back
+   holding the opposite sample first pulls each output the wrong way, and the output is
+   settled 165.5 ns after PHI2 rises against 133.2 ns with the plain load.
 
 Test mode
 ---------

@@ -243,8 +243,11 @@ Simulation time of the modes
    The selection switches of the three groups open after the top plates, so their gate pairs
    need not cross together: each selection nand now drives its switch's pmos gate itself and
    one inverter the nmos gate, which takes control from 510 to 438 transistors (each instance
-   counted once). The second operating point of every run, which only found VB for an .ic on
-   VCMFB, gave way to a servo that holds VCMFB at VB in the one operating point. The offset
+   counted once). The offset
    bench turns CDS on in its first phase 2, so one run of two cycles gives the offset without
    and with CDS, and the 40 mismatch samples of each share their runs. .ci/run of commit
-   04a3b1d took 33 min 24 s and 14,190 CPU seconds, still 3 min 24 s over the aim.
+   04a3b1d took 33 min 24 s and 14,190 CPU seconds, still 3 min 24 s over the aim. That run
+   also replaced the first of each run's two operating points, which only finds VB for the
+   initial condition on VCMFB, by a servo on VCMFB in the one operating point. A servo is a
+   bench element on a node inside the IP, which the start of the rig must not have, so the
+   change was undone; it had saved about 5 s a run.

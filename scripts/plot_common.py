@@ -16,7 +16,7 @@ DRAWN = ("ota", "cmfb")
 RUN_LINE = re.compile(r"^\* run at (\w+), (-?[\d.]+) V, (-?[\d.]+) C\b")
 
 # signoff names a run folder by its corner, with the --at or row settings appended
-AT_SUFFIX = re.compile(r"_(temp|vdd|dvdd)_.*$")
+AT_SUFFIX = re.compile(r"_(temp|vdd|dvdd|gain|cds|sar)_.*$")
 
 
 class Run:

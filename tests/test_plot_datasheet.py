@@ -16,6 +16,7 @@ import plot_gain  # noqa: E402
 import plot_inl  # noqa: E402
 import plot_noise  # noqa: E402
 import plot_settle  # noqa: E402
+import plot_settle_modes  # noqa: E402
 import post  # noqa: E402
 from post import MeasurementError  # noqa: E402
 
@@ -44,6 +45,11 @@ def test_extracted_run(tmp_path):
     assert (run.corner, run.process, run.vdd, run.temp) == ("ss_cold", "ss", 2.7, -40)
     assert run.label == "ss_cold (2.7 V, -40 C)"
     assert plot_common.netlist_label([run]) == "extracted OTA and CMFB"
+
+
+def test_mode_run_corner(tmp_path):
+    run = plot_common.read_run(make_run(tmp_path, "ss_cold_cds_1_gain_4.0"))
+    assert run.corner == "ss_cold"
 
 
 def test_schematic_run(tmp_path):
@@ -203,6 +209,106 @@ def test_settle_command_fails_on_missing_data(tmp_path, capsys):
     code = plot_common.run_main("plot_settle.py", plot_settle.main, [str(folder), str(tmp_path / "x.png")])
     assert code == 1
     assert "settle.dat" in capsys.readouterr().err
+
+
+# settling in the modes
+
+RIG_PARAMETERS = (".param gain = 2 cds = 0 gain_next = 0 cds_next = -1 t_next = 1\n"
+                  ".param gain_later = {gain_next == 0 ? gain : gain_next}\n")
+
+
+def make_mode_run(tmp_path, name, bench="settle", parameters=""):
+    folder = make_run(tmp_path, name)
+    with (folder / "run.sp").open("a") as deck:
+        deck.write(RIG_PARAMETERS + parameters)
+    cells = (folder / "cells.spice").read_text().splitlines(keepends=True)
+    (folder / "cells.spice").write_text(f"* The cells of bench {bench}\n" + "".join(cells[1:]))
+    return folder
+
+
+def test_modes_read_from_the_deck():
+    folder = CASES / "settle_sar_cds"
+    assert plot_settle_modes.mode(folder) == (4, 1)
+    assert plot_settle_modes.bench_name(folder) == "settle_sar"
+
+
+def test_modes_rig_default_is_gain_two(tmp_path):
+    folder = make_mode_run(tmp_path, "ss_cold")
+    assert plot_settle_modes.mode(folder) == (2, 0)
+
+
+@pytest.mark.parametrize("parameters", [
+    ".param gain=3.0\n",
+    ".param cds=0.5\n",
+])
+def test_modes_unknown_mode_fails(tmp_path, parameters):
+    folder = make_mode_run(tmp_path, "ss_cold", parameters=parameters)
+    with pytest.raises(MeasurementError):
+        plot_settle_modes.mode(folder)
+
+
+def test_modes_deck_without_gain_fails(tmp_path):
+    folder = make_run(tmp_path, "ss_cold")
+    (folder / "run.sp").write_text("* run at ss, 2.7 V, -40 C\n.param gain = {2}\n.param cds=0\n")
+    with pytest.raises(MeasurementError):
+        plot_settle_modes.mode(folder)
+    (folder / "run.sp").unlink()
+    with pytest.raises(MeasurementError):
+        plot_settle_modes.mode(folder)
+
+
+def test_modes_other_bench_fails(tmp_path):
+    folder = make_mode_run(tmp_path, "ss_cold", bench="stage")
+    with pytest.raises(MeasurementError):
+        plot_settle_modes.bench_name(folder)
+    (folder / "cells.spice").write_text("* ota, extracted by Magic\n")
+    with pytest.raises(MeasurementError):
+        plot_settle_modes.bench_name(folder)
+
+
+def test_modes_known_settling_times(tmp_path):
+    folder = make_mode_run(tmp_path, "ss_cold_gain_4.0", "settle_sar", ".param gain=4.0\n")
+    write_settle(folder, (1.2, -1.2), (20e-9, 22e-9))
+
+    mode_run = plot_settle_modes.read_mode_run(folder)
+    assert (mode_run.gain, mode_run.cds, mode_run.run.corner) == (4, 0, "ss_cold")
+    assert mode_run.label == "gain 4, SAR client"
+    times = plot_settle_modes.settle_times(mode_run)
+    assert times["up"] == pytest.approx(20e-9 * LN_2000, abs=0.3e-9)
+    assert times["down"] == pytest.approx(22e-9 * LN_2000, abs=0.3e-9)
+
+
+def test_modes_garbled_settle_data_fails(tmp_path):
+    folder = make_mode_run(tmp_path, "ss_cold_gain_1.0", parameters=".param gain=1.0\n")
+    with pytest.raises(MeasurementError):
+        plot_settle_modes.read_mode_run(folder)
+    (folder / "settle.dat").write_text(" time vod phi2\n0 0 0\n1e-9 0.1\n")
+    with pytest.raises(MeasurementError):
+        plot_settle_modes.read_mode_run(folder)
+
+
+def test_modes_plot_is_written(tmp_path):
+    folders = []
+    for gain, tau in ((1, 9e-9), (2, 14e-9), (4, 18e-9)):
+        folder = make_mode_run(tmp_path, f"ss_cold_gain_{gain}.0", parameters=f".param gain={gain}.0\n")
+        write_settle(folder, (1.2, -1.2), (tau, tau))
+        folders.append(str(folder))
+    output = tmp_path / "settle_gains.png"
+    assert plot_settle_modes.main([str(output)] + folders) is None
+    assert output.read_bytes()[:4] == b"\x89PNG"
+    assert output.stat().st_size < plot_common.MAX_BYTES
+
+
+def test_modes_runs_at_two_corners_fail(tmp_path, capsys):
+    folders = []
+    for name in ("ss_cold_gain_4.0", "tt_gain_4.0"):
+        folder = make_mode_run(tmp_path, name, parameters=".param gain=4.0\n")
+        write_settle(folder, (1.2, -1.2), (15e-9, 15e-9))
+        folders.append(str(folder))
+    code = plot_common.run_main("plot_settle_modes.py", plot_settle_modes.main,
+                                [str(tmp_path / "x.png")] + folders)
+    assert code == 1
+    assert "more than one corner" in capsys.readouterr().err
 
 
 # endpoint INL
