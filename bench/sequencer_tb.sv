@@ -17,6 +17,10 @@ module sequencer_tb;
   real OUTP, OUTN, TOUT;
   real vcmo = 1.2, vref = 1.8;
 
+  // a second stage at a gain of four with CDS, whose tester holds VREF at VCMO + 1.2 V / 4
+  real OUTP4, OUTN4, TOUT4;
+  real vref4 = 1.5;
+
   int failures = 0;
   int checks = 0;
 
@@ -40,9 +44,28 @@ module sequencer_tb;
       .HOLD,
       .CFG,
       .TSEL,
+      .GAIN(2'b00),
+      .CDS(1'b0),
       .OUTP,
       .OUTN,
       .TOUT
+  );
+
+  anafold_model stage_gain4 (
+      .INP(vcmo),
+      .INN(vcmo),
+      .VCMO(vcmo),
+      .VREF(vref4),
+      .PHI1,
+      .PHI2,
+      .HOLD,
+      .CFG,
+      .TSEL,
+      .GAIN(2'b01),
+      .CDS(1'b1),
+      .OUTP(OUTP4),
+      .OUTN(OUTN4),
+      .TOUT(TOUT4)
   );
 
   // two-phase clock as in the analog benches: PHI2 rises 245 ns into each 500 ns cycle
@@ -83,13 +106,27 @@ module sequencer_tb;
     end
   endtask
 
-  function automatic real expected(input int configuration, input bit outn);
+  // the held output of a configuration at a gain with its VREF: VCMO, or VCMO plus or minus
+  // half of gain * (VREF - VCMO)
+  function automatic real expected(input int configuration, input bit outn, input real gain,
+                                   input real reference);
+    real half;
+    half = gain * (reference - vcmo) / 2.0;
     case (configuration)
       1: return vcmo;
-      2: return outn ? vcmo - (vref - vcmo) : vref;
-      default: return outn ? vref : vcmo - (vref - vcmo);
+      2: return outn ? vcmo - half : vcmo + half;
+      default: return outn ? vcmo + half : vcmo - half;
     endcase
   endfunction
+
+  task automatic check_reading(input string name, input int configuration, input bit side,
+                               input real reading, input real gain, input real reference);
+    real level;
+    level = expected(configuration, side, gain, reference);
+    check((reading - level) < TOLERANCE && (level - reading) < TOLERANCE,
+          $sformatf("%s: gain %0.0f configuration %0d %s reads %.4f V, expected %.4f V", name, gain,
+                    configuration, side ? "OUTN" : "OUTP", reading, level));
+  endtask
 
   task automatic check_cleared(input string when);
     check(CFG == 2'b00 && TSEL == 2'b00 && !HOLD && !DONE, {"outputs cleared ", when});
@@ -99,7 +136,6 @@ module sequencer_tb;
   // after TEST sets the first configuration, and each reading is taken 10 ns before its window
   // ends, clear of the PHI1 edge
   task automatic run_sequence(input string name);
-    real reading;
     bit done_early = 1'b0;
     @(negedge PHI2);
     #100 TEST = 1'b1;
@@ -107,13 +143,9 @@ module sequencer_tb;
     for (int configuration = 1; configuration <= 3; configuration++) begin
       for (int side = 0; side < 2; side++) begin
         #(PERIOD * ((side == 0 ? SETTLE_CYCLES : 0) + READ_CYCLES) - 10.0);
-        reading = TOUT;
         done_early |= DONE;
-        check((reading - expected(configuration, side)) < TOLERANCE &&
-              (expected(configuration, side) - reading) < TOLERANCE,
-              $sformatf("%s: configuration %0d %s reads %.4f V, expected %.4f V", name,
-                        configuration, side ? "OUTN" : "OUTP", reading,
-                        expected(configuration, side)));
+        check_reading(name, configuration, side, TOUT, 2.0, vref);
+        check_reading(name, configuration, side, TOUT4, 4.0, vref4);
         #10.0;
       end
     end
@@ -122,6 +154,53 @@ module sequencer_tb;
     repeat (4) @(posedge PHI2);
     #2 check(DONE, {name, ": DONE held while TEST is high"});
   endtask
+
+  // TSEL = 11 turns on neither multiplexer gate in control, so the pin floats: a third stage,
+  // driven by the bench, held at +1.2 V with OUTP on its pin, then with both selects high
+  logic open_hold = 1'b0;
+  logic [1:0] open_tsel = 2'b00;
+  real open_outp, open_outn, open_tout;
+
+  anafold_model open_stage (
+      .INP(vcmo),
+      .INN(vcmo),
+      .VCMO(vcmo),
+      .VREF(vref),
+      .PHI1,
+      .PHI2,
+      .HOLD(open_hold),
+      .CFG(2'b10),
+      .TSEL(open_tsel),
+      .GAIN(2'b00),
+      .CDS(1'b0),
+      .OUTP(open_outp),
+      .OUTN(open_outn),
+      .TOUT(open_tout)
+  );
+
+  initial begin
+    real held, reading, floating;
+    repeat (4) @(posedge PHI2);
+    open_hold = 1'b1;
+    @(posedge PHI2);
+    #100 held = open_outp - open_outn;
+    open_tsel = 2'b01;
+    repeat (4) @(posedge PHI2);
+    reading = open_tout;
+    check_reading("TSEL 11 case", 2, 1'b0, reading, 2.0, vref);
+    open_tsel = 2'b11;
+    repeat (4) @(posedge PHI2);
+    // 2 us on, the pin has only decayed through its own 1 Mohm and 20 pF
+    floating = reading * $exp(-2000e-9 / (open_stage.R_PIN_OHM * open_stage.C_PIN_F));
+    check(open_tout - floating < 1e-3 && floating - open_tout < 1e-3,
+          $sformatf("TSEL 11: the pin reads %.4f V, floating from %.4f V it would read %.4f V",
+                    open_tout, reading, floating));
+    check(open_outp - open_outn - held < 1e-4 && held - (open_outp - open_outn) < 1e-4,
+          $sformatf("TSEL 11: the held outputs are %.5f V apart, unloaded %.5f V",
+                    open_outp - open_outn, held));
+    open_tsel = 2'b00;
+    open_hold = 1'b0;
+  end
 
   // every output against the schedule, shortly after each PHI2 edge
   always @(posedge PHI2) begin

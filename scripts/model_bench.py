@@ -14,6 +14,7 @@ MODEL = ROOT / "model" / "anafold_model.sv"
 DECKS = ROOT / "bench" / "model"
 
 SWING = 1.2
+STEP_GAINS = (2, 1, 4)
 SERVO_TOLERANCE = 0.01
 SAMPLE_DELAY = 200e-9
 STEP_EDGE = 745.5e-9
@@ -26,14 +27,16 @@ THD_HARMONICS = range(2, 10)
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 SAMPLE_LINE = re.compile(r"^sample\s+(\d+)\s+(\S+)\s*$")
 INCLUDE_LINE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
+END_LINE = re.compile(r"^\s*\.end\s*$", re.IGNORECASE)
+PARAMETER_NAME = re.compile(r"^[A-Za-z_]\w*$")
 
 DC_FIGURES = (
-    "vod_mid", "vod_high", "vod_low", "input_high", "input_low", "voc_offset", "slew_pos", "slew_neg",
-    "rmux_06", "rmux_12", "rmux_18",
+    "vod_mid", "vod_high", "vod_low", "offset_mid", "input_high", "input_low", "voc_offset",
+    "slew_pos", "slew_neg", "rmux_06", "rmux_12", "rmux_18",
 )
 AC_FIGURES = (
     "gain_db", "gain_high_db", "gain_low_db", "ugf_hz", "gbw_hz", "cload_f", "cgate_f",
-    "cs_f", "cf_f", "cx_f", "cfeed_f", "cfeed_high_f", "cfeed_low_f", "rheld_ohm", "rcross_ohm",
+    "cs_f", "cf_f", "ca_f", "cx_f", "cfeed_f", "cfeed_high_f", "cfeed_low_f", "rheld_ohm", "rcross_ohm",
     "cm_fc1_hz", "cm_fc2_hz",
 )
 PHASE_FIGURES = (
@@ -75,6 +78,25 @@ def fill_deck(text, header, netlist, root=ROOT, cells=CELLS):
         if "$" in path:
             raise BenchError(f"include '{match.group(1)}' names an unknown variable")
         lines.append(f".include {path}")
+    return "\n".join(lines) + "\n"
+
+
+def set_parameters(text, values):
+    # as signoff does for a row's deck parameters: a .param line ahead of the deck's .end,
+    # which overrides the deck's own value, as ngspice takes the last definition
+    for name, value in values.items():
+        if not PARAMETER_NAME.match(name):
+            raise BenchError(f"'{name}' is not a deck parameter name")
+        if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value):
+            raise BenchError(f"deck parameter {name} = {value!r} is not a finite number")
+    lines = text.splitlines()
+    ends = [number for number, line in enumerate(lines) if END_LINE.match(line)]
+    if not ends:
+        raise BenchError("the deck has no .end line")
+    if not values:
+        return text
+    line = ".param " + " ".join(f"{name} = {value:.10g}" for name, value in values.items())
+    lines.insert(ends[-1], line)
     return "\n".join(lines) + "\n"
 
 
@@ -230,6 +252,9 @@ def model_parameters(blocks, phases):
 
     ns = 1e9
     slew = (abs(blocks["slew_pos"]) + abs(blocks["slew_neg"])) / 2
+    # the open-loop copy at zero target is the OTA in unity feedback, so its output sits at the
+    # offset less the offset over the gain; XP less XN at that output, plus what holds the output
+    offset = blocks["offset_mid"] + blocks["vod_mid"] / 10 ** (blocks["gain_db"] / 20)
     input_node = blocks["cx_f"] + blocks["cgate_f"]
 
     # charge per output volt from 0 to the full swing, for a feedback capacitance that grows
@@ -247,9 +272,12 @@ def model_parameters(blocks, phases):
         "GBW_HZ": blocks["gbw_hz"],
         "LOAD_F": blocks["cload_f"],
         "SLEW_A": slew,
+        "INPUT_OFFSET_V": offset,
         "CS_F": blocks["cs_f"],
         "CF_F": feedback,
         "CP_F": input_node - blocks["cs_f"] - feedback,
+        "CA_F": blocks["ca_f"],
+        "CB_F": blocks["cf_f"] - blocks["ca_f"],
         "CM_FC1_HZ": blocks["cm_fc1_hz"],
         "CM_FC2_HZ": blocks["cm_fc2_hz"],
         "CM_OFFSET_V": blocks["voc_offset"],
@@ -266,7 +294,7 @@ def model_parameters(blocks, phases):
         "R_CROSS_OHM": blocks["rcross_ohm"],
     }
     for name, value in parameters.items():
-        if name not in ("CM_OFFSET_V", "HOLD_LOW_V") and not value > 0:
+        if name not in ("CM_OFFSET_V", "HOLD_LOW_V", "INPUT_OFFSET_V") and not value > 0:
             raise BenchError(f"model parameter {name} = {value:g} is not positive")
     if parameters["HOLD_LOW_V"] >= 0:
         raise BenchError(f"HOLD_LOW_V = {parameters['HOLD_LOW_V']:g} V is not negative")
@@ -316,11 +344,15 @@ def parameter_figures(blocks, parameters):
         "load_pf": parameters["LOAD_F"] * 1e12,
         "gm_ms": gm * 1e3,
         "slew_ua": parameters["SLEW_A"] * 1e6,
+        "vos_uv": parameters["INPUT_OFFSET_V"] * 1e6,
         "cs_pf": parameters["CS_F"] * 1e12,
         "cf_pf": blocks["cf_f"] * 1e12,
         "cfeed_pf": parameters["CF_F"] * 1e12,
         "cfeed_mid_pf": blocks["cfeed_f"] * 1e12,
         "cp_pf": parameters["CP_F"] * 1e12,
+        "ca_pf": parameters["CA_F"] * 1e12,
+        "cb_pf": parameters["CB_F"] * 1e12,
+        "cown_ff": (parameters["CF_F"] - parameters["CA_F"] - parameters["CB_F"]) * 1e15,
         "ratio": parameters["CS_F"] / parameters["CF_F"],
         "hold_high_uv": parameters["HOLD_HIGH_V"] * 1e6,
         "hold_low_uv": parameters["HOLD_LOW_V"] * 1e6,
@@ -357,22 +389,56 @@ def run(command, folder, log, source):
     return output
 
 
-def simulate(name, folder, header, netlist, figures):
-    deck = Path(folder) / f"{name}.sp"
-    deck.write_text(fill_deck((DECKS / f"{name}.sp").read_text(), header, netlist))
-    output = run(["ngspice", "-b", deck.name], folder, f"{name}.log", f"{name}.sp")
-    return read_figures(output, figures, f"{name}.sp")
+def simulate(name, folder, header, netlist, figures, values=None, run_name=None):
+    # values: deck parameters; run_name names the run's deck and log when a deck runs more than once
+    run_name = run_name or name
+    deck = Path(folder) / f"{run_name}.sp"
+    text = fill_deck((DECKS / f"{name}.sp").read_text(), header, netlist)
+    deck.write_text(set_parameters(text, values or {}))
+    output = run(["ngspice", "-b", deck.name], folder, f"{run_name}.log", f"{run_name}.sp")
+    return read_figures(output, figures, f"{run_name}.sp")
 
 
-def run_model(testbench, folder, parameters, options=(), testbench_folder=DECKS):
+def run_model(testbench, folder, parameters, options=(), testbench_folder=DECKS, run_name=None):
     folder = Path(folder)
+    run_name = run_name or testbench
     lines = [f"    .{name}({value:.10g})" for name, value in parameters.items()]
     (folder / "parameters.svh").write_text(",\n".join(lines) + "\n")
-    binary = f"{testbench}.vvp"
+    binary = f"{run_name}.vvp"
     source = Path(testbench_folder) / f"{testbench}.sv"
     run(["iverilog", "-g2012", "-I", str(folder), *options, "-o", binary, str(MODEL), str(source)],
-        folder, f"{testbench}.build.log", testbench)
-    return run(["vvp", "-n", binary], folder, f"{testbench}.log", testbench)
+        folder, f"{run_name}.build.log", run_name)
+    return run(["vvp", "-n", binary], folder, f"{run_name}.log", run_name)
+
+
+def step_at_gain(gain, folder, header, netlist, parameters):
+    # the full-scale step on the transistors and on the model, each wave kept under its gain
+    folder = Path(folder)
+    try:
+        simulate("step", folder, header, netlist, (), {"gain": gain}, f"step_gain{gain}")
+        (folder / "step.dat").replace(folder / f"step_gain{gain}.dat")
+        stage = pick(read_wave(folder / f"step_gain{gain}.dat"), STEP_EDGE)
+        run_model("step_tb", folder, parameters, (f"-Pmodel_step_tb.GAIN={gain}",),
+                  run_name=f"step_tb_gain{gain}")
+        (folder / "model_step.dat").replace(folder / f"model_step_gain{gain}.dat")
+        model = pick(read_wave(folder / f"model_step_gain{gain}.dat"), STEP_EDGE)
+    except (BenchError, OSError) as error:
+        raise BenchError(f"step at a gain of {gain}: {error}") from None
+    return stage, model
+
+
+def step_figures(steps):
+    # steps: the transistor and model picks of each gain; the gain of two keeps the figures'
+    # first names, the others carry their gain
+    figures = {}
+    for gain, (stage, model) in steps.items():
+        suffix = "" if gain == 2 else f"_gain{gain}"
+        figures[f"vod_error{suffix}_mv"] = abs(model["vod"] - stage["vod"]) * 1e3
+        figures[f"vod_model{suffix}_v"] = model["vod"]
+        figures[f"vod_transistor{suffix}_v"] = stage["vod"]
+        figures[f"voc_model{suffix}_v"] = model["voc"]
+        figures[f"voc_transistor{suffix}_v"] = stage["voc"]
+    return figures
 
 
 def format_figure(value):
@@ -391,8 +457,10 @@ def main():
                 raise BenchError(f"{path} does not exist")
         folder = Path(folder)
         folder.mkdir(parents=True, exist_ok=True)
-        for stale in ("step.dat", "model_step.dat"):
-            (folder / stale).unlink(missing_ok=True)
+        stale = ["step.dat", "model_step.dat"]
+        stale += [f"{name}_gain{gain}.dat" for gain in STEP_GAINS for name in ("step", "model_step")]
+        for name in stale:
+            (folder / name).unlink(missing_ok=True)
 
         # block runs
         blocks = simulate("dc", folder, header, netlist, DC_FIGURES)
@@ -400,11 +468,8 @@ def main():
         phases = simulate("phases", folder, header, netlist, PHASE_FIGURES)
         parameters = model_parameters(blocks, phases)
 
-        # the step on the transistors and on the model
-        simulate("step", folder, header, netlist, ())
-        stage = pick(read_wave(folder / "step.dat"), STEP_EDGE)
-        run_model("step_tb", folder, parameters)
-        model = pick(read_wave(folder / "model_step.dat"), STEP_EDGE)
+        # the step on the transistors and on the model at each gain
+        steps = {gain: step_at_gain(gain, folder, header, netlist, parameters) for gain in STEP_GAINS}
 
         # sine through the model alone
         output = run_model("thd_tb", folder, parameters,
@@ -415,11 +480,7 @@ def main():
         return 1
 
     figures = {
-        "vod_error_mv": abs(model["vod"] - stage["vod"]) * 1e3,
-        "vod_model_v": model["vod"],
-        "vod_transistor_v": stage["vod"],
-        "voc_model_v": model["voc"],
-        "voc_transistor_v": stage["voc"],
+        **step_figures(steps),
         "thd_dbc": total,
         "hd2_dbc": parts[2],
         "hd3_dbc": parts[3],

@@ -1,5 +1,6 @@
 import math
 import os
+import subprocess
 import sys
 from pathlib import Path
 
@@ -20,14 +21,21 @@ def case(name):
 
 # simulator output
 
+# block runs of the tt corner with the modes (offset_mid, ca_f); phases.sp has not changed since
+DC_LOG = "dc_modes.log"
+AC_LOG = "ac_modes.log"
+
+
 def test_block_figures_of_the_tt_run():
-    dc = model_bench.read_figures(case("dc.log"), model_bench.DC_FIGURES, "dc.sp")
-    ac = model_bench.read_figures(case("ac.log"), model_bench.AC_FIGURES, "ac.sp")
+    dc = model_bench.read_figures(case(DC_LOG), model_bench.DC_FIGURES, "dc.sp")
+    ac = model_bench.read_figures(case(AC_LOG), model_bench.AC_FIGURES, "ac.sp")
     phases = model_bench.read_figures(case("phases.log"), model_bench.PHASE_FIGURES, "phases.sp")
-    assert dc["slew_neg"] == pytest.approx(-5.92577e-05)
-    assert dc["input_high"] == pytest.approx(-0.000206208)
-    assert ac["gain_high_db"] == pytest.approx(73.7455)
-    assert ac["cfeed_f"] == pytest.approx(9.996579e-13)
+    assert dc["slew_neg"] == pytest.approx(-7.70027e-05)
+    assert dc["input_high"] == pytest.approx(-0.000225911)
+    assert dc["offset_mid"] == pytest.approx(1.86402e-11)
+    assert ac["gain_high_db"] == pytest.approx(72.6920)
+    assert ac["cfeed_f"] == pytest.approx(1.002176e-12, rel=1e-6)
+    assert ac["ca_f"] == pytest.approx(7.515427e-13)
     assert phases["hold_p1_rise"] == pytest.approx(1.35586e-07)
 
 
@@ -44,7 +52,7 @@ def test_bad_simulator_output_raises(name, names, message):
 
 
 def test_error_line_raises():
-    text = case("dc.log") + "Error: vector xmid.outp not found\n"
+    text = case(DC_LOG) + "Error: vector xmid.outp not found\n"
     with pytest.raises(BenchError, match="Error"):
         model_bench.read_figures(text, model_bench.DC_FIGURES, "dc.sp")
 
@@ -172,8 +180,8 @@ def test_garbled_samples_raise(text):
 # parameters
 
 def tt_figures():
-    blocks = model_bench.read_figures(case("dc.log"), model_bench.DC_FIGURES, "dc.sp")
-    blocks.update(model_bench.read_figures(case("ac.log"), model_bench.AC_FIGURES, "ac.sp"))
+    blocks = model_bench.read_figures(case(DC_LOG), model_bench.DC_FIGURES, "dc.sp")
+    blocks.update(model_bench.read_figures(case(AC_LOG), model_bench.AC_FIGURES, "ac.sp"))
     phases = model_bench.read_figures(case("phases.log"), model_bench.PHASE_FIGURES, "phases.sp")
     return blocks, phases
 
@@ -185,9 +193,9 @@ def test_parameters_from_the_block_runs():
     assert blocks["cfeed_high_f"] > blocks["cfeed_f"]
     assert parameters["CF_F"] == pytest.approx(feedback, rel=1e-12)
     assert parameters["CP_F"] == pytest.approx(blocks["cx_f"] + blocks["cgate_f"] - blocks["cs_f"] - feedback)
-    assert parameters["HOLD_HIGH_V"] == pytest.approx(0.000206208)
-    assert parameters["HOLD_LOW_V"] == pytest.approx(-0.000206208)
-    assert parameters["SLEW_A"] == pytest.approx(5.92577e-05)
+    assert parameters["HOLD_HIGH_V"] == pytest.approx(0.000225911)
+    assert parameters["HOLD_LOW_V"] == pytest.approx(-0.000225911)
+    assert parameters["SLEW_A"] == pytest.approx(7.70027e-05)
     assert parameters["P1_FALL_NS"] == pytest.approx(22.3479 - 20.5011)
     assert parameters["P2_RISE_NS"] == pytest.approx(28.7482 - 25.5012)
     assert parameters["HOLD_ON_NS"] == pytest.approx(101.882 - 100.501)
@@ -198,6 +206,25 @@ def test_parameters_from_the_block_runs():
     figures = model_bench.parameter_figures(blocks, parameters)
     assert figures["gm_ms"] == pytest.approx(2 * math.pi * blocks["gbw_hz"] * blocks["cload_f"] * 1e3)
     assert figures["ratio"] == pytest.approx(blocks["cs_f"] / feedback)
+
+
+def test_group_capacitances_and_offset():
+    blocks, phases = tt_figures()
+    blocks.update(cf_f=1.0e-12, ca_f=0.76e-12, offset_mid=50e-6, vod_mid=6e-3, gain_db=80.0)
+    parameters = model_bench.model_parameters(blocks, phases)
+    # group A alone at a gain of four, group B the rest of the gain-two feedback
+    assert parameters["CA_F"] == pytest.approx(0.76e-12, rel=1e-12)
+    assert parameters["CB_F"] == pytest.approx(0.24e-12, rel=1e-9)
+    # XP less XN at the unity-feedback output, plus the input that holds that output (1/10000)
+    assert parameters["INPUT_OFFSET_V"] == pytest.approx(50.6e-6, rel=1e-9)
+    blocks["offset_mid"] = -50e-6
+    assert model_bench.model_parameters(blocks, phases)["INPUT_OFFSET_V"] == pytest.approx(-49.4e-6, rel=1e-9)
+
+    figures = model_bench.parameter_figures(blocks, parameters)
+    assert figures["ca_pf"] == pytest.approx(0.76)
+    assert figures["cb_pf"] == pytest.approx(0.24)
+    assert figures["vos_uv"] == pytest.approx(50.6)
+    assert figures["cown_ff"] == pytest.approx((parameters["CF_F"] - 1.0e-12) * 1e15)
 
 
 def test_slew_current_is_the_mean_of_both_directions():
@@ -212,6 +239,8 @@ def test_slew_current_is_the_mean_of_both_directions():
     ("vod_high", 1.1, "missed"),
     ("vod_mid", 0.05, "missed"),
     ("cs_f", -1e-12, "not positive"),
+    ("ca_f", 1.1e-12, "CB_F"),
+    ("ca_f", -1e-13, "CA_F"),
     ("cfeed_f", 4e-12, "CP_F"),
 ])
 def test_impossible_block_figures_fail(name, value, message):
@@ -269,6 +298,37 @@ def test_deck_takes_cells_from_the_netlist(tmp_path):
     ]
 
 
+def test_deck_parameter_goes_ahead_of_the_end():
+    text = "title\n.param gain = 2\nr1 a 0 {gain}\n.control\nrun\n.endc\n.end\n"
+    assert model_bench.set_parameters(text, {"gain": 4}).splitlines() == [
+        "title", ".param gain = 2", "r1 a 0 {gain}", ".control", "run", ".endc", ".param gain = 4", ".end"]
+    assert model_bench.set_parameters(text, {}) == text
+
+
+@pytest.mark.parametrize("text, values, message", [
+    ("title\nr1 a 0 1k\n", {"gain": 4}, "no .end"),
+    ("title\nr1 a 0 1k\n.endc\n", {"gain": 4}, "no .end"),
+    ("title\n.end\n", {"gain": "4"}, "not a finite number"),
+    ("title\n.end\n", {"gain": float("nan")}, "not a finite number"),
+    ("title\n.end\n", {"gain 4": 1}, "not a deck parameter name"),
+])
+def test_bad_deck_parameters_fail(text, values, message):
+    with pytest.raises(BenchError, match=message):
+        model_bench.set_parameters(text, values)
+
+
+def test_ngspice_takes_the_last_parameter(tmp_path):
+    # rig.inc defines gain, and values derived from it, ahead of the line that the bench adds
+    text = (".param gain = 2 gain_next = 0\n.param later = {gain_next == 0 ? gain : gain_next}\n"
+            "v1 a 0 {1.2 + 1.2/gain}\nv2 b 0 {later}\nr1 a 0 1k\nr2 b 0 1k\n"
+            ".control\nop\necho \"vref = $&v(a)\"\necho \"later = $&v(b)\"\n.endc\n.end\n")
+    deck = tmp_path / "deck.sp"
+    deck.write_text("deck parameter\n" + model_bench.set_parameters(text, {"gain": 4}))
+    output = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True).stdout
+    figures = model_bench.read_figures(output, ("vref", "later"), "deck.sp")
+    assert figures == {"vref": pytest.approx(1.5), "later": pytest.approx(4.0)}
+
+
 def test_deck_with_an_unknown_variable_fails(tmp_path):
     with pytest.raises(BenchError, match="unknown"):
         model_bench.fill_deck(".include $HOME/x.spice\n", "h", "n", tmp_path)
@@ -324,12 +384,40 @@ def test_main_fails_on_garbled_ngspice_output(signoff_env, capsys):
 
 def test_main_fails_when_icarus_fails(signoff_env, tmp_path, capsys):
     write_wave(tmp_path / "step.dat", **step_wave([245.5e-9, 745.5e-9]))
-    logs = {"dc.sp": CASES / "dc.log", "ac.sp": CASES / "ac.log", "phases.sp": CASES / "phases.log"}
+    logs = {"dc.sp": CASES / DC_LOG, "ac.sp": CASES / AC_LOG, "phases.sp": CASES / "phases.log"}
     body = "\n".join(f'[ "$2" = "{deck}" ] && cat {log} && exit 0' for deck, log in logs.items())
     fake_tool(signoff_env, "ngspice", f'{body}\ncp {tmp_path / "step.dat"} step.dat')
     fake_tool(signoff_env, "iverilog", "exit 2")
     assert model_bench.main() == 1
     assert "iverilog exited with 2" in capsys.readouterr().err
+
+
+def test_main_names_the_gain_of_a_bad_step(signoff_env, tmp_path, capsys):
+    # the transistor step at a gain of two has no phase-2 edge where the bench reads it
+    write_wave(tmp_path / "step.dat", **step_wave([245.5e-9]))
+    logs = {"dc.sp": CASES / DC_LOG, "ac.sp": CASES / AC_LOG, "phases.sp": CASES / "phases.log"}
+    body = "\n".join(f'[ "$2" = "{deck}" ] && cat {log} && exit 0' for deck, log in logs.items())
+    fake_tool(signoff_env, "ngspice", f'{body}\ncp {tmp_path / "step.dat"} step.dat')
+    assert model_bench.main() == 1
+    assert "step at a gain of 2: no rising phi2 edge" in capsys.readouterr().err
+
+
+def test_step_figures_of_each_gain():
+    steps = {
+        2: ({"vod": 1.1990, "voc": 1.204}, {"vod": 1.1995, "voc": 1.201}),
+        1: ({"vod": 1.1997, "voc": 1.203}, {"vod": 1.1996, "voc": 1.202}),
+        4: ({"vod": -1.1980, "voc": 1.205}, {"vod": -1.1968, "voc": 1.200}),
+    }
+    figures = model_bench.step_figures(steps)
+    assert figures["vod_error_mv"] == pytest.approx(0.5)
+    assert figures["vod_model_v"] == 1.1995
+    assert figures["vod_transistor_v"] == 1.1990
+    assert figures["voc_transistor_v"] == 1.204
+    assert figures["vod_error_gain1_mv"] == pytest.approx(0.1)
+    assert figures["vod_transistor_gain1_v"] == 1.1997
+    assert figures["vod_error_gain4_mv"] == pytest.approx(1.2)
+    assert figures["voc_model_gain4_v"] == 1.200
+    assert len(figures) == 15
 
 
 # the model itself, in Icarus
@@ -375,3 +463,70 @@ def test_model_test_path_reads_each_output_on_the_pin(tmp_path):
     # HOLD released: the stage samples the reference again and the pin floats
     _, outp, outn = readings["free"]
     assert outp - outn == pytest.approx(vod, abs=20e-6)
+
+
+# the modes in Icarus: the settled output of each gain, and the offset with and without CDS
+
+def settled_vod(parameters, gain, vid, cds=False):
+    # charge on XP from phase 1 against phase 2, the OTA at rest, groups as in the README's table
+    ca, cb, cc = parameters["CA_F"], parameters["CB_F"], parameters["CS_F"]
+    own = parameters["CF_F"] - ca - cb
+    cx = ca + cb + cc + own + parameters["CP_F"]
+    sampled = {2: cc, 4: ca + cb + cc, 1: ca + cb + cc}[gain]
+    feedback = own + {2: ca + cb, 4: ca, 1: ca + cb + cc}[gain]
+    offset = parameters.get("INPUT_OFFSET_V", 0.0)
+
+    # with CDS the top plates follow the output, which the OTA holds at its offset
+    top = 0.0
+    if cds:
+        for _ in range(50):
+            top = offset - model_bench.hold_input(parameters, top)
+    charge_x = (cx - own) * top - sampled * vid
+    vod = 0.0
+    for _ in range(50):
+        vod = (cx * (offset - model_bench.hold_input(parameters, vod)) - charge_x) / feedback
+    return vod
+
+
+def run_modes(tmp_path, parameters, samples=4, **values):
+    options = [f"-Pmodel_modes_tb.{name}={value}" for name, value in values.items()]
+    options.append(f"-Pmodel_modes_tb.SAMPLES={samples}")
+    output = model_bench.run_model("modes_tb", tmp_path, parameters, options, testbench_folder=CASES)
+    return model_bench.read_samples(output, samples)
+
+
+@pytest.mark.parametrize("pins, gain", [(0, 2), (1, 4), (2, 1), (3, 2)])
+def test_model_gains_follow_their_groups(tmp_path, pins, gain):
+    blocks, phases = tt_figures()
+    parameters = model_bench.model_parameters(blocks, phases)
+    vid = -1.2 / gain
+    samples = run_modes(tmp_path, parameters, GAIN_PINS=pins, VID=vid)
+    assert samples == pytest.approx(settled_vod(parameters, gain, vid), abs=5e-6)
+    assert samples[-1] == pytest.approx(-1.2, abs=2e-3)
+
+
+@pytest.mark.parametrize("pins, gain", [(0, 2), (1, 4), (2, 1)])
+def test_model_offset_cancels_with_cds(tmp_path, pins, gain):
+    blocks, phases = tt_figures()
+    parameters = {**model_bench.model_parameters(blocks, phases), "INPUT_OFFSET_V": 2e-3}
+    # inputs at VCMO through CFG 01
+    plain = run_modes(tmp_path, parameters, GAIN_PINS=pins, CFG_PINS=1)
+    cancelled = run_modes(tmp_path, parameters, GAIN_PINS=pins, CFG_PINS=1, CDS_PIN=1)
+    assert plain == pytest.approx(settled_vod(parameters, gain, 0.0), abs=1e-7)
+    assert cancelled[1:] == pytest.approx(settled_vod(parameters, gain, 0.0, cds=True), abs=1e-8)
+
+    # the noise gain times the offset without CDS, about Vos / A with it
+    noise_gain = (parameters["CS_F"] + parameters["CF_F"] + parameters["CP_F"]) / (
+        parameters["CF_F"] - parameters["CB_F"] * (gain == 4) + parameters["CS_F"] * (gain == 1))
+    assert plain[-1] == pytest.approx(noise_gain * 2e-3, rel=2e-3)
+    assert abs(cancelled[-1]) < 2e-6
+
+
+def test_model_mode_is_taken_for_whole_cycles(tmp_path):
+    blocks, phases = tt_figures()
+    parameters = model_bench.model_parameters(blocks, phases)
+    # GAIN 00 to 01 100 ns into the phase 2 of sample 1, with +0.3 V in: that sample stays at
+    # a gain of two and the next is at four
+    samples = run_modes(tmp_path, parameters, GAIN_PINS=0, NEXT_GAIN=1, CHANGE=1, VID=0.3)
+    two, four = settled_vod(parameters, 2, 0.3), settled_vod(parameters, 4, 0.3)
+    assert samples == pytest.approx([two, two, four, four], abs=5e-6)

@@ -27,6 +27,7 @@ xcm2i VDD VCMO VREF INP INN LO HI HI LO cmloop iac=1
 xcs VDD LO HI HI LO LO HI plates inac=1
 xcf VDD LO HI LO HI HI LO plates outac=1
 xcx VDD LO HI LO HI HI LO plates xac=1
+xca VDD LO HI plates_four outac=1
 
 .control
 set num_threads=1
@@ -42,6 +43,7 @@ let gmag = mag(am)
 meas ac ugf_hz when gmag=1
 
 * GBW and capacitances well above the dominant pole and well below the others
+* group C samples at a gain of two (cs), A and B feed back (cf), and A alone at a gain of four (ca)
 let gbw = real(frequency)*gmag
 let vload = v(xload.outp) - v(xload.outn)
 let cload = imag(1/vload)/w
@@ -49,12 +51,14 @@ let cgate = -imag(i(v.xmid.vacp))/(0.5*w)
 let cs = imag(i(v.xcs.vx))/w
 let cf = imag(i(v.xcf.vx))/w
 let cx = -imag(i(v.xcx.vx))/w
+let ca = imag(i(v.xca.vx))/w
 meas ac gbw_hz find gbw at=1meg
 meas ac cload_f find cload at=1meg
 meas ac cgate_f find cgate at=1meg
 meas ac cs_f find cs at=1meg
 meas ac cf_f find cf at=1meg
 meas ac cx_f find cx at=1meg
+meas ac ca_f find ca at=1meg
 
 * The output moves the OTA's folding nodes and with them the charge on its gates, so the
 * feedback capacitance is read from both the sampler and the gates, as charge per output volt.

@@ -89,6 +89,20 @@ xs VDD 0 IN N RF CM X N OUT N PA PB PC NA NB NC
 + LO HI P1 P1B LO HI LO HI P1 P1B LO HI sampler
 .ends
 
+* the same in the amplification phase at a gain of four: group A on the output, B and C on VCMO
+.subckt plates_four VDD LO HI inac=0 outac=0 xac=0
+vin IN 0 dc 1.2 ac {inac}
+vout OUT 0 dc 1.2 ac {outac}
+vx X 0 dc 1.2 ac {xac}
+vcm CM 0 1.2
+vn N 0 1.2
+vrf RF 0 1.8
+xs VDD 0 IN N RF CM X N OUT N PA PB PC NA NB NC
++ LO HI LO HI HI LO LO HI HI LO LO HI HI LO
++ LO HI LO HI LO HI LO HI LO HI LO HI
++ LO HI LO HI LO HI LO HI LO HI LO HI sampler
+.ends
+
 * test multiplexer, OUTP gate on, 10 mV across it at three output levels
 .subckt muxon VDD LO HI level=1.2
 vo OUT 0 {level}

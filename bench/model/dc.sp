@@ -1,4 +1,4 @@
-anafold model dc: hold input at the swing ends, common mode, slew current and multiplexer resistance
+anafold model dc: OTA offset, hold input at the swing ends, common mode, slew current and multiplexer resistance
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $ROOT/circuit/anafold.spice
@@ -40,6 +40,7 @@ let rmux_18 = 0.01/i(v.xmux18.vt)
 echo "vod_mid = $&vod_mid"
 echo "vod_high = $&vod_high"
 echo "vod_low = $&vod_low"
+echo "offset_mid = $&offset_mid"
 echo "input_high = $&input_high"
 echo "input_low = $&input_low"
 echo "voc_offset = $&voc_offset"

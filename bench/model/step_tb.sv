@@ -1,22 +1,31 @@
 `timescale 1ns / 1ps
 
-// the settle bench's step, each edge at the half level of its 1 ns ramp
-module model_step_tb;
-  real INP = 0.9, INN = 1.5, VCMO = 1.2, VREF = 1.8;
-  logic PHI1 = 1'b1, PHI2 = 1'b0, HOLD = 1'b0;
+// the settle bench's step at a gain of GAIN (1, 2 or 4): the inputs step from -FS to +FS, with
+// VREF at VCMO + 1.2 V / GAIN as in bench/rig.inc; each edge at the half level of its 1 ns ramp
+module model_step_tb #(
+    parameter int GAIN = 2
+);
+  localparam real HALF = 0.6 / GAIN;
+  real INP = 1.2 - HALF, INN = 1.2 + HALF, VCMO = 1.2, VREF = 1.2 + 1.2 / GAIN;
+  logic PHI1 = 1'b1, PHI2 = 1'b0, HOLD = 1'b0, CDS = 1'b0;
   logic [1:0] CFG = 2'b00, TSEL = 2'b00;
+  logic [1:0] MODE = GAIN == 4 ? 2'b01 : (GAIN == 1 ? 2'b10 : 2'b00);
   real OUTP, OUTN, TOUT;
   integer wave;
 
   anafold_model #(
 `include "parameters.svh"
-  ) dut (.*);
+  ) dut (.GAIN(MODE), .*);
 
   initial begin
+    if (GAIN != 1 && GAIN != 2 && GAIN != 4) begin
+      $display("model_step_tb: no gain of %0d", GAIN);
+      $fatal(1);
+    end
     #240.5 PHI1 = 1'b0;
     #5 PHI2 = 1'b1;
-    #54.5 INP = 1.5;
-    INN = 0.9;
+    #54.5 INP = 1.2 + HALF;
+    INN = 1.2 - HALF;
     #190.5 PHI2 = 1'b0;
     #5 PHI1 = 1'b1;
     #245 PHI1 = 1'b0;

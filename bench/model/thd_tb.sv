@@ -7,8 +7,8 @@ module model_thd_tb #(
 );
   localparam real PI = 3.141592653589793;
   real INP = 1.2, INN = 1.2, VCMO = 1.2, VREF = 1.8;
-  logic PHI1 = 1'b1, PHI2 = 1'b0, HOLD = 1'b0;
-  logic [1:0] CFG = 2'b00, TSEL = 2'b00;
+  logic PHI1 = 1'b1, PHI2 = 1'b0, HOLD = 1'b0, CDS = 1'b0;
+  logic [1:0] CFG = 2'b00, TSEL = 2'b00, GAIN = 2'b00;
   real OUTP, OUTN, TOUT;
   real phase;
 
