@@ -1001,7 +1001,7 @@ anafold_model (model/anafold_model.sv) is a real-number SystemVerilog model of t
 for system simulation and for records too long for the transistors. It runs in Icarus Verilog
 (``iverilog -g2012``) with a fixed step of 0.01 ns. Its analog pins (INP, INN, VCMO, VREF,
 OUTP, OUTN, TOUT) are real, in volts, and its logic pins (PHI1, PHI2, HOLD, CFG[1:0],
-TSEL[1:0]) are those of the stage at DVDD. The model holds a single-pole OTA with finite gain
+TSEL[1:0], GAIN[1:0], CDS) are those of the stage at DVDD. The model holds a single-pole OTA with finite gain
 that falls towards the swing ends, its GBW and its slew current, the charge equations of both
 phases with the input-node parasitic, a first-order common-mode loop, the phase delays and the
 non-overlap of the control block, and the test path with the CFG selection, HOLD, the two
@@ -1152,6 +1152,68 @@ sampling instant is 2.7 to 3.9 mV below the transistors' in the run of commit ba
 drift of the common mode while HOLD is asserted is not modelled. After a TSEL change the test
 pin recovers in about 0.5 us in the model, set by the slew current into 20 pF, against about
 1.5 us expected from the transistors.
+
+Modes in the model
+~~~~~~~~~~~~~~~~~~
+
+GAIN and CDS enter a mode register that takes them when the phase-2 request falls, as in the
+control block, and the model writes the role of each group in both phases into its charge
+equations. With CDS the input node and the output of each side are one node in phase 1, which
+the OTA drives to its offset. Left unconnected, GAIN and CDS are low. At TSEL = 11 both
+multiplexer gates are off and TOUT is open, as in the circuit. Three parameters join those
+above, each from a block run at the same corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 58 20
+
+   * - Parameter
+     - Block run
+     - tt
+   * - CA_F
+     - group A, from a copy of the sampler in the gain-four phase 2 (A on the output, B and
+       C on VCMO), measured as CF_F
+     - 0.7515 pF
+   * - CB_F
+     - group B, CF_F less CA_F
+     - 0.2505 pF
+   * - INPUT_OFFSET_V
+     - input offset of the OTA in the open-loop run with the outputs at VCMO
+     - 19 pV (nominal devices)
+
+Group C is CS_F, and CF_F less CA_F and CB_F (0.1 to 0.3 fF) is the OTA's own gate charge,
+which stays in the feedback path at every gain. The model bench runs the full-scale step on
+the model and on the transistors at gains of two, one and four in one run of each corner and
+compares the differential output 200 ns into phase 2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Difference at 200 ns (mV), at most 1
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - Gain two
+     - 0.0086
+     - 0.0237
+     - 0.139
+     - 0.197
+   * - Gain one
+     - 0.0010
+     - 0.0015
+     - 0.0171
+     - 0.0611
+   * - Gain four
+     - 0.0217
+     - 0.0247
+     - 0.134
+     - 0.274
+
+These figures come from RUN_PLACEHOLDER. The sequencer's bench also runs the model at a gain
+of four with CDS and VREF at 1.5 V and checks its six readings, and holds a model at
+TSEL = 11 to check that neither output is loaded.
 
 Layout
 ------

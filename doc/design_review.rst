@@ -224,15 +224,17 @@ cover them are rows of the project's own configuration.
      - The input range is VCMO plus and minus 0.6 V / G on each input. Substrate ties ring
        the junctions on XP and XN once the sampler is drawn, and an over-range sample must
        leave the next one unharmed.
-     - not yet covered: the over-range case joins the crossing runs with the drawn sampler
+     - the overrange bench at the four crossing points (doc/crossings.rst), on the schematic
+       sampler; the substrate ties come with the drawn sampler
    * - R19
      - With VREF fixed at 1.8 V a test-mode run at a gain of four asks for a 2.4 V
        differential step, the held readings clip, and the gain from their difference reads
        about 3.
      - low
      - The benches take VREF = VCMO + 1.2 V / G (2.4, 1.8 and 1.5 V), as the tester sets it.
-     - every whole-stage bench (the rig sets VREF from the gain); the test-mode run at a gain
-       of four is not yet built
+     - every whole-stage bench (the rig sets VREF from the gain); test_mode_gain4_cds and
+       test_mode_gain4_cds_gain, the test mode at a gain of four with CDS, whose two reference
+       readings give the gain
    * - R20
      - A SAR DAC that is not reset hands its 2 pF back at the start of each phase 2 still
        holding the previous sample, so the outputs start near 0.6 and 1.8 V and settling at

@@ -14,8 +14,8 @@ analog blocks are simulated from their schematic netlists. It also holds the tes
 SystemVerilog with its Icarus benches and its routed layout from the PDK's OpenROAD flow, a
 real-number SystemVerilog model of the stage whose parameters come from block runs, and the
 datasheet, doc/datasheet.rst. The modes are built on the schematic of the sampler and control
-and judged by rows of the project's own. Their model, their test mode and their part of the
-datasheet are not built yet.
+and judged by rows of the project's own. The model takes the modes as well, the test mode is
+judged at a gain of four with CDS, and the datasheet has a section on them.
 
 ## Block diagram
 
@@ -342,7 +342,7 @@ one simulation at a time (about 18 minutes).
 | stage_cm | bench/stage_cm.sp | vocm_mv, the steady common mode of the worse input sign extrapolated from four cycles, with vocm_pos_mv, vocm_neg_mv and vocm_last_mv |
 | inl | bench/inl.sp | inl_pct over a 17-level staircase |
 | offset | bench/offset.sp | vos_mv with the inputs shorted, then vos_cds_mv in the next cycle, CDS having risen in the first phase 2 |
-| testmode | bench/testmode.sp | the sequencer in Icarus (d_cosim, SETTLE_CYCLES = 2, READ_CYCLES = 4) drives the stage; done, the six test-pin readings, cm_error_mv, reading_error_mv, level_error_mv |
+| testmode | bench/testmode.sp | the sequencer in Icarus (d_cosim, SETTLE_CYCLES = 2, READ_CYCLES = 4) drives the stage; done, the six test-pin readings, cm_error_mv, reading_error_mv, level_error_mv, and ref_gain_error_pct, the gain from the two reference readings against the gain of the run |
 | noise | bench/noise.sp | vn_uvrms, vn_phase1_uv and vn_phase2_uv |
 | noise_mode | bench/noise_mode.sp | vn_in_uv, vn_in_phase1_uv and vn_in_phase2_uv referred to the input, in any mode, with the SAR's DAC off the outputs in the CDS phase 1 |
 | mode_loop | bench/mode_loop.sp | pm_deg by double injection at a gain of one or in the CDS phase 1, with or without the SAR load |
@@ -351,8 +351,8 @@ one simulation at a time (about 18 minutes).
 | startup | bench/startup.sp | time_us from a fast and a slow supply ramp against a separately solved live current, the reference current taken from a tail unit on VBT |
 | control | bench/control.sp | nonoverlap_ns with HOLD changed inside both phases, decode_errors over the CFG and TSEL states and the eight states of GAIN and CDS, with mode changes in the middle of phase 2, late in phase 1 and under HOLD |
 | rules | scripts/layout_rules.py | tie_distance_um (LU.b) and wide_space_violations on the drawn GDS |
-| model | scripts/model_bench.py, bench/model/ | block runs for the model's parameters, the full-scale step on the model and on the transistors (vod_error_mv), thd_dbc from a 100 kHz sine through the model |
-| sequencer | bench/sequencer.sh, bench/sequencer_tb.sv, bench/sequencer_reset_tb.sv | failures and checks of the bench around the model with the production counts, unknown_outputs after reset |
+| model | scripts/model_bench.py, bench/model/ | block runs for the model's parameters, the full-scale step on the model and on the transistors at gains two, one and four (vod_error_mv, vod_error_gain1_mv, vod_error_gain4_mv), thd_dbc from a 100 kHz sine through the model |
+| sequencer | bench/sequencer.sh, bench/sequencer_tb.sv, bench/sequencer_reset_tb.sv | failures and checks of the bench around the model with the production counts, at a gain of two and at a gain of four with CDS (VREF 1.5 V), and of a held model at TSEL = 11, which must leave TOUT open; unknown_outputs after reset |
 | flow | flow/run_flow.sh, scripts/flow_figures.py | setup_slack_ns, hold_slack_ns and violations of the routed sequencer |
 
 Every whole-stage transient includes bench/rig.inc, which adds the 2 pF SAR loads to
