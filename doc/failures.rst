@@ -251,3 +251,13 @@ Simulation time of the modes
    initial condition on VCMFB, by a servo on VCMFB in the one operating point. A servo is a
    bench element on a node inside the IP, which the start of the rig must not have, so the
    change was undone; it had saved about 5 s a run.
+
+Operating point of the mismatch runs
+   With the group drivers of control rebuilt, the clean-clone run of commit 9c3dde6 lost one
+   stage_cm sample and one offset sample of 40: the second operating point of the run, which
+   holds VCMFB at the VB that the first one solved, failed in dynamic gmin stepping, true gmin
+   stepping and source stepping (singular matrix at an inner node of a sampler switch), though
+   the first had converged. An interrupted 300-seed run of stage_cm on the same circuits lost
+   5 of 225 samples the same way. Dynamic gmin stepping now lowers gmin threefold at a time in
+   place of tenfold (gminfactor=3 in the rig), and all seven failed runs converged with it.
+   Moving the held VCMFB by 1 mV or leaving out KLU also converged in the first of them.
