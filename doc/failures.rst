@@ -261,3 +261,10 @@ Operating point of the mismatch runs
    5 of 225 samples the same way. Dynamic gmin stepping now lowers gmin threefold at a time in
    place of tenfold (gminfactor=3 in the rig), and all seven failed runs converged with it.
    Moving the held VCMFB by 1 mV or leaving out KLU also converged in the first of them.
+
+   The planted fault that kept group B on the output at a gain of four by driving its output
+   switches from P2 then lost its first operating point at ff_hot, so the row gave no value
+   there, and a run that gives no value is no catch. The same slip is now planted in control,
+   where the nand of B's output switches takes VDD in place of the gain gate; its runs converge
+   at every corner and read 29.4 to 40.8 % FS (signoff sim of the stage at a gain of four on a
+   patched copy of commit 8d77ae8).

@@ -200,7 +200,7 @@ control_nonoverlap, control_decode and the rows of the modes are rows of this pr
 configuration. The four planted faults of signoff/anafold.toml were caught in the same run:
 the start-up kick wired to VBN (startup), the VK1 triode device drawn ten times too wide
 (dc_gain, 53.4 to 55.1 dB, which the model's gain parameter follows), the sequencer cleared by
-RST_N alone (sequencer_bench), and group B's output switches driven by P2 in place of BO, which
+RST_N alone (sequencer_bench), and the nand of group B's output switches left without its gain gate, which
 leaves B on the output at a gain of four (function_gain4, 29.4 to 40.8 % FS).
 
 The stage transient at tt below (extracted core, made by `make plots` before the modes and the
@@ -280,7 +280,11 @@ every block, from -5.13 to 5.10 mV, while its share of the offset stays below 0.
 netlist, deal new draws to the same seeds. The 40-seed figures of the sign-off run above
 (-3.92 and 4.23 mV for the offset, -2.97 to 5.86 mV for the common mode) lie inside the
 300-seed ones. The offset bench now also reads the offset with CDS in a second cycle, so
-`make mismatch` gives it over the 300 seeds as well; that has not been run yet.
+`make mismatch` gives it over the 300 seeds as well. A run of `make mismatch` on the circuits
+of commit cfcff59 was stopped after 225 stage_cm samples, before its offset samples, because 5
+of them had lost their operating point (doc/failures.rst); the 300 seeds have not been run
+again since the rig's gmin stepping changed, so the table above still holds the figures of
+42a2f2b.
 
 ## Crossings of the ranges
 
