@@ -2,12 +2,23 @@ Crossings of the ranges
 =======================
 
 The locked corners put slow transistors at low supply and fast ones at high supply, with the
-passives on the matching side. Four further points inside the specified ranges were run once
-with every bench, outside CI, by ``make crossings`` (corners in bench/crossings.toml). The
-figures below come from that run on commit 42a2f2b on 2026-12-25, with the OTA and CMFB
-extracted from their layouts and the other blocks as schematic netlists. Every row of the
-specification that has a bench held at all four points, and no block stopped working, so no
-case was added as a row. The noise at ss_passive_fast, 285.1 uV, is the closest to its limit.
+passives on the matching side. ``make crossings`` runs the benches at four further points
+inside the specified ranges (corners in bench/crossings.toml), outside CI. The figures below
+come from that run on the circuits of commit cfcff59 on 2026-12-26, with the OTA and CMFB
+extracted from their layouts and the other blocks as schematic netlists, the modes included.
+The run shared the machine with a sign-off run, and the benches that ran last (testmode at
+ss_cold_high and ff_passive_slow, the test mode at a gain of four with CDS, inl at gains one and
+four at ss_cold_high and ff_hot_low, mode_change and overrange) did not finish within signoff's
+30-minute time-out. They are marked not run and were not run again. Mismatch was not run at
+these points.
+
+The gain at the swing ends falls to 65.7 dB at ss_passive_fast (ss transistors with the bcs
+resistor at 2.7 V and 125 C), below the 66 dB of the gain_swing rows. The 30% larger bias
+reference of the SAR client sets it: the fast rppd raises every current further while the
+supply is at its lowest, and the same point read 68.4 dB before that change. No locked corner
+has this combination. The miss is listed in signoff/pending. Every other row held at all four
+points, and the tightest of the modes is the CDS phase margin with the SAR load, 63.1 deg at
+ss_passive_fast.
 
 .. list-table::
    :header-rows: 1
@@ -19,146 +30,178 @@ case was added as a row. The noise at ss_passive_fast, 285.1 uV, is the closest 
      - ss_passive_fast (ss, 2.7 V, 125 C, passives bcs)
      - ff_passive_slow (ff, 3.6 V, -40 C, passives wcs)
    * - settling (ns, at most 200)
-     - 132.6
-     - 83.4
-     - 86.3
-     - 131.4
+     - 111.8
+     - 72.0
+     - 75.5
+     - 110.4
    * - dc_gain (dB, at least 66)
-     - 75.4
-     - 76.5
-     - 76.6
-     - 75.3
+     - 74.8
+     - 75.6
+     - 75.6
+     - 74.7
    * - gain at the swing ends (dB, at least 66)
-     - 73.6
-     - 69.5
-     - 68.4
-     - 73.6
+     - 72.9
+     - 67.1
+     - **65.7**
+     - 72.9
    * - output_cm (mV, within 15)
-     - -0.50
-     - -0.11
-     - 0.54
-     - -1.11
+     - 1.76
+     - 3.04
+     - 3.63
+     - 1.13
    * - inl (% FS, at most 0.05)
-     - 0.0006
-     - 0.0052
-     - 0.0077
-     - 0.0012
+     - 0.0009
+     - 0.0101
+     - 0.0165
+     - 0.0011
    * - offset, nominal devices (mV, within 8)
      - 0.0001
      - 0.0001
      - 0.0001
      - 0.0001
    * - noise at 125 C (uVrms, at most 300)
-     - 255.2
-     - 282.0
-     - 285.1
-     - 253.7
+     - 253.3
+     - 279.4
+     - 282.4
+     - 251.9
    * - supply current (mA)
-     - 0.258
-     - 0.525
-     - 0.545
-     - 0.251
+     - 0.337
+     - 0.688
+     - 0.717
+     - 0.327
    * - function (% FS, at most 1)
-     - 0.036
-     - 0.043
-     - 0.046
-     - 0.036
+     - 0.038
+     - 0.053
+     - 0.063
+     - 0.038
    * - dm_phase_margin (deg, at least 60)
-     - 97.4
-     - 99.6
-     - 99.5
-     - 97.6
+     - 97.7
+     - 100.3
+     - 100.3
+     - 98.0
    * - cm_phase_margin (deg, at least 45)
-     - 100.6
-     - 98.5
-     - 96.6
-     - 100.1
+     - 100.5
+     - 98.4
+     - 94.0
+     - 99.9
    * - startup (us, at most 5)
-     - 1.77
-     - 2.06
-     - 2.12
-     - 1.72
+     - 1.60
+     - 1.95
+     - 1.92
+     - 1.60
    * - control_nonoverlap (ns, at least 1.5)
-     - 3.45
-     - 4.23
-     - 5.08
-     - 2.92
+     - 3.06
+     - 3.69
+     - 4.38
+     - 2.62
    * - control_decode (errors)
      - 0
      - 0
      - 0
      - 0
+   * - test_mode (done)
+     - not run
+     - 1
+     - 1
+     - not run
    * - testmode_readings (mV, at most 5)
-     - 0.21
+     - not run
      - 0.53
      - 0.79
-     - 0.15
+     - not run
    * - testmode_levels (mV, at most 25)
-     - 8.39
-     - 7.67
-     - 6.77
-     - 8.95
+     - not run
+     - 5.85
+     - 4.99
+     - not run
    * - test_pin_cm (mV, stretch, within 5)
-     - -2.46
-     - -2.19
-     - -2.33
-     - -2.42
+     - not run
+     - -1.88
+     - -2.01
+     - not run
 
-The supply current is listed for information, because the specification bounds it at tt
-only. Mismatch was not run at these points.
+The supply current is listed for information, because the specification bounds it at tt only.
 
-Benches added or changed later
-------------------------------
-
-The output_cm figures above come from the two-cycle stage_cm bench, which read about 2.4 mV
-low (doc/failures.rst), and the testmode figures from a bench whose logic inputs were typed
-out. Once the sequencer, the four-cycle stage_cm bench and the model bench were in place, those
-three benches were run again at the four points with ``signoff sim`` (a copy of the
-configuration with bench/crossings.toml appended, as ``make crossings`` makes it) on the
-circuits of commit f8357f5 on 2026-12-25, with the OTA and CMFB extracted. Every row held, and
-done was 1 at every point.
+Modes
+-----
 
 .. list-table::
    :header-rows: 1
    :widths: 28 18 18 18 18
 
    * - Figure
-     - ss_cold_high
-     - ff_hot_low
-     - ss_passive_fast
-     - ff_passive_slow
-   * - output_cm (mV, within 15)
-     - 1.69
-     - 2.55
-     - 3.18
-     - 1.07
-   * - test_mode (done)
-     - 1
-     - 1
-     - 1
-     - 1
-   * - testmode_readings (mV, at most 5)
-     - 0.21
-     - 0.53
-     - 0.79
-     - 0.15
-   * - testmode_levels (mV, at most 25)
-     - 8.45
-     - 7.74
-     - 6.85
-     - 9.02
-   * - test_pin_cm (mV, stretch, within 5)
-     - -2.46
-     - -2.19
-     - -2.33
-     - -2.42
-   * - model_agreement (mV, at most 1)
-     - 0.009
-     - 0.097
-     - 0.185
-     - 0.006
-   * - thd (dBc, stretch, at most -70)
-     - -98.9
-     - -87.4
-     - -84.8
-     - -99.4
+     - ss_cold_high (ss, 3.6 V, -40 C, passives wcs)
+     - ff_hot_low (ff, 2.7 V, 125 C, passives bcs)
+     - ss_passive_fast (ss, 2.7 V, 125 C, passives bcs)
+     - ff_passive_slow (ff, 3.6 V, -40 C, passives wcs)
+   * - settling_sar, gains two and four (ns, at most 200)
+     - 159.5
+     - 101.4
+     - 104.6
+     - 158.8
+   * - settling_sar_gain1 (ns, at most 200)
+     - 77.5
+     - 42.4
+     - 44.1
+     - 77.9
+   * - settling_sar_cds (ns, at most 200)
+     - 141.7
+     - 86.4
+     - 89.0
+     - 141.7
+   * - function_gain4 (% FS, at most 1)
+     - 0.051
+     - 0.071
+     - 0.083
+     - 0.050
+   * - function_gain1 (% FS, at most 1)
+     - 0.013
+     - 0.018
+     - 0.021
+     - 0.013
+   * - gain_error_modes, worst of gains one and four (%, stretch)
+     - -0.101
+     - -0.136
+     - -0.157
+     - -0.100
+   * - inl_modes, worst of gains one and four (% FS, at most 0.05)
+     - not run
+     - not run
+     - 0.0216
+     - 0.0014
+   * - noise_modes (uVrms at the input, at most 150)
+     - 125.5
+     - 139.4
+     - 143.1
+     - 124.1
+   * - noise_cds (uVrms at the input, at most 200)
+     - 167.7
+     - 182.0
+     - 180.8
+     - 167.4
+   * - dm_phase_margin_gain1 (deg, at least 60)
+     - 92.4
+     - 93.3
+     - 91.6
+     - 92.1
+   * - dm_phase_margin_cds (deg, at least 60)
+     - 82.8
+     - 67.6
+     - 63.1
+     - 84.0
+   * - cds_offset (mV, within 0.5)
+     - -0.0008
+     - -0.0002
+     - -0.0001
+     - -0.0008
+
+Over-range sample
+-----------------
+
+bench/overrange.sp samples INP at the supply and INN at 0 V at a gain of four, then
++0.3 V differential, and compares the sample after the over-range one with a later sample of
+the same input. In this run it did not finish. An earlier run of the same deck with
+``signoff sim`` at ss_cold_high and ff_passive_slow (both 3.6 V), on the circuits of commit
+908de62 with a start of the rig that differed only in how the first operating point held
+VCMFB, took XP down to -0.90 and -0.87 V in the over-range phase 2, and the next sample was
+within 0.038 and 0.031% of the later one (0.05% is the settling accuracy).

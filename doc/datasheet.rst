@@ -333,8 +333,11 @@ Every gain keeps the 2.4 V differential full scale at the output, so the input r
 input is VCMO plus and minus 0.6 V / G. The reference configurations step the differential
 output by G (VREF - VCMO), so a tester that reads them at a gain G sets VREF to
 VCMO + 1.2 V / G. The test sequencer and the readings under Test mode are those of a gain of
-two. No run of this edition covers an input beyond the range at a gain of one or four, where
-the step at the phase-2 edge can pull the OTA input below VSS.
+two, and the test mode is also judged at a gain of four with CDS and VREF at 1.5 V (rows
+test_mode_gain4_cds and test_mode_gain4_cds_gain). An input beyond the range pulls the OTA
+input below VSS at the phase-2 edge: with INP at 3.6 V at a gain of four, XP fell to -0.90 V
+at ss, 3.6 V and -40 C, and the next sample was within 0.038% of a later one (the overrange
+bench, run once with ``signoff sim`` on the circuits of commit 908de62, schematic sampler).
 
 .. list-table::
    :header-rows: 1

@@ -224,8 +224,8 @@ cover them are rows of the project's own configuration.
      - The input range is VCMO plus and minus 0.6 V / G on each input. Substrate ties ring
        the junctions on XP and XN once the sampler is drawn, and an over-range sample must
        leave the next one unharmed.
-     - the overrange bench at the four crossing points (doc/crossings.rst), on the schematic
-       sampler; the substrate ties come with the drawn sampler
+     - the overrange bench of the crossing runs (doc/crossings.rst), run at ss_cold_high and
+       ff_passive_slow on the schematic sampler; the substrate ties come with the drawn sampler
    * - R19
      - With VREF fixed at 1.8 V a test-mode run at a gain of four asks for a 2.4 V
        differential step, the held readings clip, and the gain from their difference reads

@@ -268,3 +268,11 @@ Operating point of the mismatch runs
    where the nand of B's output switches takes VDD in place of the gain gate; its runs converge
    at every corner and read 29.4 to 40.8 % FS (signoff sim of the stage at a gain of four on a
    patched copy of commit 8d77ae8).
+
+Gain at the swing ends at a crossing
+   The crossing run on the circuits of commit cfcff59 read 65.7 dB of open-loop gain at the
+   swing ends at ss_passive_fast (ss transistors, bcs resistor, 2.7 V, 125 C), below the 66 dB
+   of the gain_swing rows, where release two read 68.4 dB. The bias reference raised by 30% for
+   the SAR client sets every current by the rppd, so the fast resistor raises them further at
+   the lowest supply and the cascodes lose their margin. The locked corners keep 68.3 dB. It is
+   not mended yet and is listed in signoff/pending.

@@ -290,12 +290,13 @@ again since the rig's gmin stepping changed, so the table above still holds the 
 
 `make crossings` runs every bench once at four points inside the specified ranges that no
 locked corner covers: ss at 3.6 V and -40 C, ff at 2.7 V and 125 C, ss with the bcs passives
-at 2.7 V and 125 C, and ff with the wcs passives at 3.6 V and -40 C. doc/crossings.rst holds
-the results with the run that made them. The testmode, stage_cm and model benches were run
-there again after the sequencer, the four-cycle stage_cm bench and the model came in, and every
-row held. None of the crossings was run again after the modes, the new sampler and control and the
-larger bias reference came in, so every figure in doc/crossings.rst belongs to the circuits
-before them.
+at 2.7 V and 125 C, and ff with the wcs passives at 3.6 V and -40 C, with the modes and the
+over-range bench (bench/overrange.sp) among them. doc/crossings.rst holds the results of its
+run on the circuits of commit cfcff59, in which the last benches did not finish within the
+time-out because a sign-off run shared the machine. The gain at the swing ends reads 65.7 dB
+at ss with the bcs passives, below the 66 dB of the gain_swing rows (signoff/pending); every
+other row held. The model bench was not run at the crossings after the modes came into the
+model.
 
 ## Getting started
 
