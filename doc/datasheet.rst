@@ -1214,7 +1214,7 @@ compares the differential output 200 ns into phase 2.
      - 0.134
      - 0.274
 
-These figures come from RUN_PLACEHOLDER. The sequencer's bench also runs the model at a gain
+These figures come from the sign-off run of commit d75140b (``.ci/run`` on a fresh clone). The sequencer's bench also runs the model at a gain
 of four with CDS and VREF at 1.5 V and checks its six readings, and holds a model at
 TSEL = 11 to check that neither output is loaded.
 

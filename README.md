@@ -84,7 +84,7 @@ on the input node with the offset.
 
 ## Results
 
-Every figure in the tables of this section comes from one run of `.ci/run` on commit 04a3b1d
+Every figure in the tables of this section comes from one run of `.ci/run` on commit d75140b
 on 2026-12-26, in a fresh clone with an empty HOME, which ran `signoff run` on both
 configurations side by side. Both ended in SIGNOFF PASS. In the whole-stage
 runs of signoff/anafold.toml the ota and cmfb cells are the netlists that Magic extracted from
@@ -99,13 +99,13 @@ gain of two without CDS.
 
 | Row | Limit | Worst | Where | Range over corners or samples | Netlist |
 |---|---|---|---|---|---|
-| settling | at most 200 ns | 116.5 ns | ss_cold | 67.6 to 116.5 ns | extracted core |
+| settling | at most 200 ns | 116.6 ns | ss_cold | 67.6 to 116.6 ns | extracted core |
 | dc_gain | at least 66 dB | 75.0 dB | ff_hot | 75.0 to 75.7 dB | extracted core |
 | gain_swing_high, gain_swing_low (own) | at least 66 dB | 68.3 dB | ff_hot | 68.3 to 73.7 dB | extracted core |
-| output_cm_mismatch | within 15 mV | 5.86 mV | tt, sample 34 | -2.97 to 5.86 mV | extracted core |
-| output_cm | within 15 mV | 2.79 mV | ss_hot | 2.10 to 2.79 mV | extracted core |
+| output_cm_mismatch | within 15 mV | 6.51 mV | tt, sample 1 | -4.69 to 6.51 mV | extracted core |
+| output_cm | within 15 mV | 2.79 mV | ss_hot | 2.06 to 2.79 mV | extracted core |
 | inl | at most 0.05 % FS | 0.0111 % FS | ff_hot | 0.0008 to 0.0111 % FS | extracted core |
-| offset_mismatch | within 8 mV, mean and 3 sigma | 4.23 mV | tt | mean minus and plus 3 sigma -3.92 and 4.23 mV | extracted core |
+| offset_mismatch | within 8 mV, mean and 3 sigma | -3.95 mV | tt | mean minus and plus 3 sigma -3.95 and 3.93 mV | extracted core |
 | offset | within 8 mV | 0.0001 mV | ff_hot | nominal devices | extracted core |
 | noise (estimate from .noise) | at most 300 uVrms at 125 C | 276.9 uVrms | ff_hot | 256.7 to 276.9 uVrms, every corner at 125 C | extracted core |
 | supply_current | at most 0.8 mA at tt | 0.464 mA | tt | | extracted core |
@@ -118,15 +118,15 @@ gain of two without CDS.
 | test_mode | done = 1 | 1 | every corner | 1 at all four corners | extracted core, sequencer in Icarus |
 | test_pin_cm (stretch) | within 5 mV | -2.39 mV | ss_hot | -2.39 to -1.74 mV | extracted core |
 | testmode_readings (own) | at most 5 mV | 0.79 mV | ss_hot | 0.26 to 0.79 mV | extracted core |
-| testmode_levels (own) | at most 25 mV | 6.85 mV | ss_cold | 6.59 to 6.85 mV | extracted core |
+| testmode_levels (own) | at most 25 mV | 6.86 mV | ss_cold | 6.61 to 6.86 mV | extracted core |
 | model_agreement | at most 1 mV | 0.197 mV | ff_hot | 0.0086 to 0.197 mV | model against the extracted core |
 | thd (stretch) | at most -70 dBc | -83.3 dBc | ff_hot | -100.7 to -83.3 dBc | model |
-| sequencer_bench | 0 failures | 0 | | 222 checks (sequencer_checks, at least 6) | RTL in Icarus, around the model |
+| sequencer_bench | 0 failures | 0 | | 237 checks (sequencer_checks, at least 6) | RTL in Icarus, around the model |
 | sequencer_reset | 0 unknown outputs | 0 | | | RTL in Icarus |
 | flow_setup_slack | at least 0 ns | 48.76 ns | slow | 48.76 and 49.49 ns | routed, slow and fast, 5% derate |
 | flow_hold_slack | at least 0 ns | 0.080 ns | fast | 0.080 and 0.330 ns | routed, slow and fast, 5% derate |
 | flow_violations | 0 | 0 | | | routed |
-| control_nonoverlap (own) | at least 1.5 ns | 3.42 ns | ff_hot | 3.42 to 5.74 ns | schematic (control) |
+| control_nonoverlap (own) | at least 1.5 ns | 2.99 ns | ff_hot | 2.99 to 4.96 ns | schematic (control) |
 | control_decode (own) | 0 errors | 0 | | all corners, every mode state | schematic (control) |
 
 The modes are judged by rows of the project's own in the same run, with the mode set by the
@@ -135,9 +135,9 @@ four, its reason in signoff/anafold.toml.
 
 | Row | Mode | Limit | Worst | Where | Range | Netlist |
 |---|---|---|---|---|---|---|
-| settling_sar | gains two and four, SAR client | at most 200 ns | 165.6 ns | ss_cold, gain four | 81.4 to 165.6 ns (gain two at most 147.7 ns) | extracted core |
-| settling_sar_gain1 | gain one, SAR client | at most 200 ns | 82.7 ns | ss_cold | 66.4 and 82.7 ns, ss_hot and ss_cold | extracted core |
-| settling_sar_cds | CDS at gain two, SAR client | at most 200 ns | 147.7 ns | ss_cold | 131.9 and 147.7 ns, ss_hot and ss_cold | extracted core |
+| settling_sar | gains two and four, SAR client | at most 200 ns | 165.5 ns | ss_cold, gain four | 81.3 to 165.5 ns (gain two at most 147.6 ns) | extracted core |
+| settling_sar_gain1 | gain one, SAR client | at most 200 ns | 82.5 ns | ss_cold | 66.2 and 82.5 ns, ss_hot and ss_cold | extracted core |
+| settling_sar_cds | CDS at gain two, SAR client | at most 200 ns | 147.6 ns | ss_cold | 131.8 and 147.6 ns, ss_hot and ss_cold | extracted core |
 | function_gain4 | gain four | at most 1 % FS | 0.074 % FS | ff_hot | 0.048 to 0.074 % FS | extracted core |
 | function_gain1 | gain one | at most 1 % FS | 0.019 % FS | ff_hot | 0.012 to 0.019 % FS | extracted core |
 | gain_error_modes (stretch) | gains four and one | none | -0.141 % | ff_hot, gain four | gain four -0.141 to -0.095 %, gain one -0.036 to -0.024 % | extracted core |
@@ -146,9 +146,13 @@ four, its reason in signoff/anafold.toml.
 | noise_cds (estimate from .noise) | CDS at gains one, two and four | at most 200 uVrms at the input at 125 C | 183.6 uVrms | ff_hot, gain two | 105.7 to 183.6 uVrms | extracted core |
 | dm_phase_margin_gain1 | gain one, with and without the SAR load | at least 60 deg | 92.2 deg | ff_hot, no SAR load | 92.2 to 98.6 deg | extracted core |
 | dm_phase_margin_cds | CDS phase 1, with and without the SAR load | at least 60 deg | 66.4 deg | ss_hot, SAR load on | 66.4 to 95.5 deg | extracted core |
-| cds_offset_mismatch | CDS at gain two | within 0.5 mV, mean and 3 sigma | -0.043 mV | tt | mean minus and plus 3 sigma -0.043 and 0.034 mV | extracted core |
+| cds_offset_mismatch | CDS at gain two | within 0.5 mV, mean and 3 sigma | -0.050 mV | tt | mean minus and plus 3 sigma -0.050 and 0.043 mV | extracted core |
 | cds_offset | CDS at gain two | within 0.5 mV | -0.0008 mV | ff_hot | nominal devices | extracted core |
 | mode_change | GAIN 00 to 01 in phase 2 | at most 0.05 % | 0.0010 % | ff_hot | 0.0001 and 0.0010 %, ss_cold and ff_hot | extracted core |
+| test_mode_gain4_cds | gain four with CDS, VREF 1.5 V | done = 1 at tt | 1 | tt | | extracted core, sequencer in Icarus |
+| test_mode_gain4_cds_gain | gain four with CDS, VREF 1.5 V | within 1 % at tt | -0.64 % | tt | gain 3.975 from the two reference readings | extracted core, sequencer in Icarus |
+| model_agreement_gain1 | gain one | at most 1 mV | 0.061 mV | ff_hot | 0.0010 to 0.061 mV | model against the extracted core |
+| model_agreement_gain4 | gain four | at most 1 mV | 0.274 mV | ff_hot | 0.022 to 0.274 mV | model against the extracted core |
 
 The noise rows of the modes are referred to the input, and each is the sum of a phase-1 and a
 phase-2 part (ss_cold at 125 C gives the figures of ss_hot). In the CDS phase 1 the SAR's DAC
@@ -227,10 +231,10 @@ cut of the mode register and its drivers. The parked-at-references row at a gain
 
 | DAC state at the start of phase 2 | Gain two | Gain four |
 |---|---|---|
-| plain 2 pF load (the specification's bench) | 116.5 ns | |
+| plain 2 pF load (the specification's bench) | 116.6 ns | |
 | reset to VCMO | 119.1 ns | |
 | both sides parked at 0 V | 120.8 ns | |
-| the previous sample (the client of settle_sar) | 147.7 ns | 165.6 ns |
+| the previous sample (the client of settle_sar) | 147.6 ns | 165.5 ns |
 | parked at the references, 0 V on one side and 2.4 V on the other | 168.6 ns (first-cut bias) | 189.7 ns |
 
 The stage therefore serves a SAR whose DAC is reset to VCMO, parked with both sides at one
@@ -278,7 +282,7 @@ same netlists (300 seeds, every run converged) puts nearly all of the common-mod
 CMFB, whose VB replica reaches the output one for one: sigma 1.88 mV of the 1.96 mV with
 every block, from -5.13 to 5.10 mV, while its share of the offset stays below 0.00001 mV. The extracted cells, and every change to a
 netlist, deal new draws to the same seeds. The 40-seed figures of the sign-off run above
-(-3.92 and 4.23 mV for the offset, -2.97 to 5.86 mV for the common mode) lie inside the
+(-3.95 and 3.93 mV for the offset, -4.69 to 6.51 mV for the common mode) lie inside the
 300-seed ones. The offset bench now also reads the offset with CDS in a second cycle, so
 `make mismatch` gives it over the 300 seeds as well. A run of `make mismatch` on the circuits
 of commit cfcff59 was stopped after 225 stage_cm samples, before its offset samples, because 5
@@ -376,6 +380,14 @@ and the RTL. scripts/post.py turns the waveforms of the settle, stage, stage_cm,
 startup benches into figures, and tests/ holds the tests of every script.
 
 ## CI time
+
+`.ci/run` of commit d75140b, in a fresh clone with an empty HOME and the shared folder beside
+it, took 37 min 17 s of wall time and 15,597 CPU seconds of user time on this 8-core machine,
+exit 0, with both configurations at SIGNOFF PASS, 45 rows and 4 faults in signoff/anafold.toml,
+and 359 tests passed. A make crossings run at low priority shared the first minutes. It adds
+the model's agreement at gains one and four (two more transistor steps in each model run), the
+test mode at a gain of four with CDS (one more 16.5 us run), three models in the sequencer's
+bench and the rebuilt group drivers to the run of commit 04a3b1d below.
 
 `.ci/run` of commit 04a3b1d, in a fresh clone with an empty HOME and the shared folder beside
 it, took 33 min 24 s of wall time and 14,190 CPU seconds of user time (236 min 30 s, and 68 s
