@@ -4,9 +4,10 @@
 * the logic. A 300 Gohm shunt on every node and the KLU solver made it converge on every corner
 * and mismatch sample tried, where 1 Tohm failed about one run in fifteen. The shunt also sits on
 * the inner gate node of every device instance, and each leaks 8 pA from VCMFB, so a smaller one
-* moves the output common mode: 10 Gohm put 7 mV on it with the extracted OTA. The second
-* operating point, with VCMFB held at the solved VB, failed in about one mismatch run in forty-five
-* with gmin stepped down tenfold at a time; threefold steps converged in every one of those runs.
+* moves the output common mode: 10 Gohm put 7 mV on it with the extracted OTA. One of the two
+* operating points, most often the second with VCMFB held at the solved VB, failed in about one
+* mismatch run in forty-five with gmin stepped down tenfold at a time; threefold steps converged
+* in every one of those runs.
 .option method=gear reltol=1e-4 noopiter rshunt=3e11 klu gminfactor=3
 
 vdd VDD 0 {vdd}

@@ -258,7 +258,8 @@ Operating point of the mismatch runs
    holds VCMFB at the VB that the first one solved, failed in dynamic gmin stepping, true gmin
    stepping and source stepping (singular matrix at an inner node of a sampler switch), though
    the first had converged. An interrupted 300-seed run of stage_cm on the same circuits lost
-   5 of 225 samples the same way. Dynamic gmin stepping now lowers gmin threefold at a time in
+   5 of 225 samples at an operating point, and one of those failed in the first operating point
+   when it was run again. Dynamic gmin stepping now lowers gmin threefold at a time in
    place of tenfold (gminfactor=3 in the rig), and all seven failed runs converged with it.
    Moving the held VCMFB by 1 mV or leaving out KLU also converged in the first of them.
 
