@@ -44,14 +44,14 @@ rcds cds_in cds_a 100
 * level shifters
 xlphi1 dvdd vdd 0 phi1_a phi1 phi1_b lshift
 xlphi2 dvdd vdd 0 phi2_a phi2 phi2_b lshift
-xlcfg0 dvdd vdd 0 cfg0_a cfg0 cfg0_b lshift
-xlcfg1 dvdd vdd 0 cfg1_a cfg1 cfg1_b lshift
-xltsel0 dvdd vdd 0 tsel0_a tsel0 tsel0_b lshift
-xltsel1 dvdd vdd 0 tsel1_a tsel1 tsel1_b lshift
-xlhold dvdd vdd 0 hold_a hold hold_b lshift
-xlgain0 dvdd vdd 0 gain0_a gain0 gain0_b lshift
-xlgain1 dvdd vdd 0 gain1_a gain1 gain1_b lshift
-xlcds dvdd vdd 0 cds_a cds cds_b lshift
+xlcfg0 dvdd vdd 0 cfg0_a cfg0 cfg0_b lshift_static
+xlcfg1 dvdd vdd 0 cfg1_a cfg1 cfg1_b lshift_static
+xltsel0 dvdd vdd 0 tsel0_a tsel0 tsel0_b lshift_static
+xltsel1 dvdd vdd 0 tsel1_a tsel1 tsel1_b lshift_static
+xlhold dvdd vdd 0 hold_a hold hold_b lshift_static
+xlgain0 dvdd vdd 0 gain0_a gain0 gain0_b lshift_static
+xlgain1 dvdd vdd 0 gain1_a gain1 gain1_b lshift_static
+xlcds dvdd vdd 0 cds_a cds cds_b lshift_static
 
 * control
 xctl vdd 0 phi1 phi2 cfg0 cfg1 tsel0 tsel1 hold gain0 gain1 cds p1e p1eb p2 p2b

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
-CELLS = ("ota", "bias", "cmfb", "sampler", "testmux", "lshift", "control")
+CELLS = ("ota", "bias", "cmfb", "sampler", "testmux", "lshift", "lshift_static", "control")
 MODEL = ROOT / "model" / "anafold_model.sv"
 DECKS = ROOT / "bench" / "model"
 

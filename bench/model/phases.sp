@@ -16,14 +16,14 @@ voutn OUTN 0 1.2
 * the top cell without the OTA, whose gate and top-source nets go to VCMO and VB through 1 Mohm
 XL1 DVDD VDD 0 PHI1 PHI1H PHI1HB lshift
 XL2 DVDD VDD 0 PHI2 PHI2H PHI2HB lshift
-XL3 DVDD VDD 0 CFG0 CFG0H CFG0HB lshift
-XL4 DVDD VDD 0 CFG1 CFG1H CFG1HB lshift
-XL5 DVDD VDD 0 TSEL0 TSEL0H TSEL0HB lshift
-XL6 DVDD VDD 0 TSEL1 TSEL1H TSEL1HB lshift
-XL7 DVDD VDD 0 HOLD HOLDH HOLDHB lshift
-XL8 DVDD VDD 0 GAIN0 GAIN0H GAIN0HB lshift
-XL9 DVDD VDD 0 GAIN1 GAIN1H GAIN1HB lshift
-XL10 DVDD VDD 0 CDS CDSH CDSHB lshift
+XL3 DVDD VDD 0 CFG0 CFG0H CFG0HB lshift_static
+XL4 DVDD VDD 0 CFG1 CFG1H CFG1HB lshift_static
+XL5 DVDD VDD 0 TSEL0 TSEL0H TSEL0HB lshift_static
+XL6 DVDD VDD 0 TSEL1 TSEL1H TSEL1HB lshift_static
+XL7 DVDD VDD 0 HOLD HOLDH HOLDHB lshift_static
+XL8 DVDD VDD 0 GAIN0 GAIN0H GAIN0HB lshift_static
+XL9 DVDD VDD 0 GAIN1 GAIN1H GAIN1HB lshift_static
+XL10 DVDD VDD 0 CDS CDSH CDSHB lshift_static
 XCTL VDD 0 PHI1H PHI2H CFG0H CFG1H TSEL0H TSEL1H HOLDH GAIN0H GAIN1H CDSH P1E P1EB P2 P2B
 + P1C P1CB P1O P1OB BO BOB BC BCB CO COB CC CCB
 + SIP SIPB SCP SCPB SRP SRPB SIN SINB SCN SCNB SRN SRNB
