@@ -13,7 +13,7 @@ CROSSING_BENCHES := ota_ac ota_loop cm_loop startup control offset stage settle 
 comma := ,
 space := $(empty) $(empty)
 
-.PHONY: setup test layout cosim sequencer flow signoff check plots mismatch mismatch-block crossings clean
+.PHONY: setup test layout regroup cosim sequencer flow signoff check plots mismatch mismatch-block crossings clean
 
 setup: $(VENV)/.ready
 
@@ -22,7 +22,7 @@ $(VENV)/.ready:
 	$(VENV)/bin/pip install --quiet numpy scipy pytest matplotlib klayout==0.30.12
 	touch $@
 
-test: setup
+test: setup regroup
 	python3 -m pytest -q tests
 
 layout: $(CELLS:%=build/layout/%.gds)
@@ -32,6 +32,19 @@ build/layout/%.gds: layout/%.tcl
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
 	test -s $@
+
+# the drawn cells with their fingers regrouped into the schematic's devices, for simulation
+regroup: $(CELLS:%=build/regrouped/%.spice)
+
+# the netlist is replaced in one step, since a run may be reading it; a failed build removes it
+build/regrouped/%.spice: build/layout/%.gds circuit/%.spice layout/extract.tcl scripts/regroup.py | $(VENV)/.ready
+	rm -rf build/regrouped/$*
+	mkdir -p build/regrouped/$*
+	CELL=$* GDS=$< OUT=build/regrouped/$* magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl \
+	  > build/regrouped/$*.log 2>&1 || { tail -20 build/regrouped/$*.log; rm -f $@; exit 1; }
+	python3 scripts/regroup.py --cell $* --ext build/regrouped/$*/$*_flat.ext --spice build/regrouped/$*/$*_flat.spice \
+	  --gds $< --schematic circuit/$*.spice -o $@.new || { rm -f $@; exit 1; }
+	mv $@.new $@
 
 # the sequencer as the testmode bench runs it in ngspice, with the short counts
 cosim: build/cosim/testmode_sequencer.vvp
@@ -49,7 +62,7 @@ flow: setup
 	python3 scripts/plot_seq_layout.py build/flow/results/ihp-sg13g2/anafold_seq/base/6_final.gds doc/seq_layout.png
 
 # the configurations run side by side, each with its own log
-signoff: setup layout cosim
+signoff: setup layout regroup cosim
 	@mkdir -p build/logs
 	@for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
@@ -66,7 +79,7 @@ check: signoff test
 PLOTS := build/plots
 
 # the datasheet curves from fresh runs, outside CI; the PNGs in doc/ are committed
-plots: setup layout
+plots: setup layout regroup
 	rm -rf $(PLOTS)
 	mkdir -p $(PLOTS)
 	{ echo 'name = "plots"'; cat signoff/anafold.toml bench/plots.toml; } > $(PLOTS)/plots.toml
@@ -107,7 +120,7 @@ mismatch-block: setup
 	  --schematic --corner tt --samples 300 --out build/mismatch/$(BLOCK)/runs | tee build/mismatch-$(BLOCK).log
 
 # every bench once at the crossings of the supply, temperature and passive ranges, outside CI
-crossings: setup layout cosim
+crossings: setup layout regroup cosim
 	mkdir -p build/crossings
 	{ echo 'name = "crossings"'; cat signoff/anafold.toml bench/crossings.toml; } > build/crossings/crossings.toml
 	signoff sim build/crossings/crossings.toml $(CROSSING_BENCHES) --corner $(subst $(space),$(comma),$(CROSSINGS)) \

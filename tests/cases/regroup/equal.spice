@@ -1,0 +1,4 @@
+.subckt units D G VSS
+XA D G VSS VSS sg13_hv_nmos w=2u l=0.5u ng=2
+XB D G VSS VSS sg13_hv_nmos w=2u l=0.5u ng=2
+.ends
