@@ -245,3 +245,46 @@ cover them are rows of the project's own configuration.
        about 30% at every corner with the gain at the swing ends kept at 66 dB.
      - settling_sar at gains two and four, settling_sar_cds, gain_swing_high and
        gain_swing_low
+
+The landed modes were run again on a clean clone, which took 41 min 56 s and 17,297 CPU
+seconds on 8 cores, more than a machine of two cores can finish within the 120 minutes of CI.
+The plan then gained a budget on the cost of simulation, and the revised plan and the landed
+netlists were reviewed once more. Cases R21 to R24 came from that review (R23 concerns the
+cells drawn in later releases and is covered there).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 8 25 17
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R21
+     - The kit draws its 3 nm length and width error once for each device instance. The
+       extraction simulated so far had one instance for each finger, which averages that error
+       over too many instances and flatters the offset (mean and 3 sigma about 4 mV), while
+       merging each parallel set into one instance reads about 9 to 11 mV. The match with the
+       schematic accepts either grouping.
+     - high
+     - The fingers of ota and cmfb are regrouped into exactly the devices of their schematics
+       (count, width, fingers, order), without m and with the shorted dummies dropped and every
+       extracted capacitance kept, and ota and cmfb come first in the top subcircuit.
+     - tests/test_regroup.py on the built netlists; offset_mismatch on the regrouped core
+       (sigma 1.805 mV and mean minus and plus 3 sigma -5.44 and 5.39 mV over 40 seeds at tt,
+       against 1.195 mV and -3.38 and 3.79 mV with one instance a finger, Extraction of the
+       drawn cells)
+   * - R22
+     - The cost of a whole-stage run follows its device instances (864: control 418, the ten
+       level shifters 100, the OTA extracted finger by finger 224), and scaling the landed run
+       to the planned circuits gives 10,000 to 11,600 CPU seconds, of which about 1,800 do not
+       scale with the stage. One level shifter for all ten pins would undo the smaller static
+       shifters.
+     - medium
+     - Control at about 280 transistors, a level shifter cell of its own for the eight static
+       pins, the regrouped extraction, and the first whole-stage cycle of the lean netlists
+       timed before the rest. The static level shifter (four devices) and the regrouped
+       extraction are built; the lean control is not, and stays in signoff/pending with the CPU
+       time.
+     - CI wall and CPU time and the CPU seconds of each bench in the README

@@ -277,3 +277,13 @@ Gain at the swing ends at a crossing
    the SAR client sets every current by the rppd, so the fast resistor raises them further at
    the lowest supply and the cascodes lose their margin. The locked corners keep 68.3 dB. It is
    not mended yet and is listed in signoff/pending.
+
+Offset flattered by the extraction finger by finger
+   The drawn OTA and CMFB were simulated from signoff's own extraction, which gives one device
+   instance for each finger (224 in the OTA against 37 in its schematic). The kit draws its
+   length and width error once for each instance, so the 40 seeds read an offset sigma of
+   1.195 mV, where the same cells regrouped into their schematic devices read 1.805 mV (mean
+   minus and plus 3 sigma -3.38 and 3.79 mV against -5.44 and 5.39 mV, runs on the circuits
+   of commit b6c3bd3, Extraction of the drawn cells). The figure signed off before was too
+   good by about a third. scripts/regroup.py now regroups the fingers into exactly the
+   schematic's devices, and the benches simulate that netlist through the extracted key.

@@ -33,7 +33,8 @@ judged at a gain of four with CDS, and the datasheet has a section on them.
           |                 |          +------+
           |                 |          | bias |  VBT VK1 VK2 VBN to ota and cmfb
  +--------+-----------------+--+       +------+
- |          control            |<-- lshift x10 <-- PHI1 PHI2 CFG[1:0] TSEL[1:0] HOLD GAIN[1:0] CDS (DVDD)
+ |          control            |<-- lshift x2 <-- PHI1 PHI2 (DVDD)
+ |                             |<-- lshift_static x8 <-- CFG[1:0] TSEL[1:0] HOLD GAIN[1:0] CDS (DVDD)
  +-----------------------------+
 ```
 
@@ -44,7 +45,8 @@ judged at a gain of four with CDS, and the datasheet has a section on them.
 | cmfb | circuit/cmfb.spice, layout/cmfb.tcl | C of 0.2 pF and C' of 0.1 pF per side as unit cap_cmim with a ring of dummies, six switches, the VB replica at one sixth of an OTA half |
 | sampler | circuit/sampler.spice | twelve 0.25 pF unit cap_cmim a side in groups A (3), B (1) and C (8), each group's phase-1 selection of the input, VCMO or VREF and its phase-2 switches to VCMO or the output, top-plate gates to VCMO or (CDS) to the output, output short |
 | testmux | circuit/testmux.spice | two transmission gates from OUTP and OUTN to TOUT |
-| lshift | circuit/lshift.spice | DVDD to VDD level shifter with both output polarities |
+| lshift | circuit/lshift.spice | DVDD to VDD level shifter with both output polarities, for PHI1 and PHI2 |
+| lshift_static | circuit/lshift_static.spice | four-transistor DVDD to VDD level shifter for the eight pins that are static in operation, its input pin driving the source of one pull-down |
 | control | circuit/control.spice | HOLD gating, non-overlap made again after it, early and delayed phase 1, the mode register for GAIN and CDS, CFG, TSEL and mode decoding, switch drivers |
 | anafold | circuit/anafold.spice | top subcircuit with the wire loads of the nets between the drawn cells, included by the benches |
 | anafold_seq | rtl/anafold_seq.sv, flow/ | test sequencer on the 1.2 V standard cells, PHI2 clock, SETTLE_CYCLES = 4 and READ_CYCLES = 8 in production |
