@@ -205,3 +205,45 @@ the same input. In this run it did not finish. An earlier run of the same deck w
 908de62 with a start of the rig that differed only in how the first operating point held
 VCMFB, took XP down to -0.90 and -0.87 V in the over-range phase 2, and the next sample was
 within 0.038 and 0.031% of the later one (0.05% is the settling accuracy).
+
+The over-range bench was run again at all four crossings with ``signoff sim`` on the circuits
+of commit 3dc417a (regrouped ota and cmfb, lshift_static), once with the present control
+and once with a lean control of 282 transistors that is not in this release (Design failures,
+Lean control and the operating point). With the present control the first operating point
+failed at ff_passive_slow (dynamic gmin, true gmin and source stepping), so that point gave no
+figure; ss_cold_high converged in an operating-point run and was not run through.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 20 20 19 19
+
+   * - Crossing
+     - XP low, lean control (V)
+     - Next sample off the later one, present control
+     - Next sample off the later one, lean control
+     - Differential output of the over-range sample, lean control (V)
+   * - ss_cold_high (3.6 V)
+     - -0.898
+     - not run
+     - 0.037%
+     - 3.240
+   * - ff_hot_low (2.7 V)
+     - -0.160
+     - 0.074%
+     - 0.073%
+     - 2.565
+   * - ss_passive_fast (2.7 V)
+     - -0.162
+     - 0.111%
+     - 0.110%
+     - 2.556
+   * - ff_passive_slow (3.6 V)
+     - -0.868
+     - no operating point
+     - 0.030%
+     - 3.215
+
+At the two 2.7 V hot crossings the sample after an over-range one is 0.07 and 0.11% off a
+later sample of the same input, above the 0.05% settling accuracy, with either control. The
+differential output of the over-range sample clips near 2.56 V there, and the recovery takes more than one cycle. The
+miss is listed in signoff/pending.

@@ -38,11 +38,19 @@ Block diagram
              |                 |          +------+
              |                 |          | bias |  VBT VK1 VK2 VBN to ota and cmfb
     +--------+-----------------+--+       +------+
-    |          control            |<-- lshift x10 <-- PHI1 PHI2 CFG1 CFG0 TSEL1 TSEL0 HOLD
-    +-----------------------------+                   GAIN1 GAIN0 CDS
+    |          control            |<-- lshift x2 <-- PHI1 PHI2
+    |                             |<-- lshift_static x8 <-- CFG1 CFG0 TSEL1 TSEL0 HOLD
+    +-----------------------------+                          GAIN1 GAIN0 CDS
 
 The OTA and the CMFB are the drawn core. The bias generator, sampler, test multiplexer, level
 shifters and control block are simulated from their schematic netlists.
+
+PHI1 and PHI2 reach control through a level shifter whose input is a gate. The eight static
+pins use a smaller shifter of four transistors, in which the pin drives the source of one
+pull-down, so the driver of each static pin sinks about 0.15 pC from VDD when the pin falls
+(a peak of about 0.12 mA for about 1 ns, from the level-shifter testbench at ff 3.6 V -40 C
+with wcs passives and at the locked corners on commit 300f905), and each static pin takes effect
+within 6.91 ns of its edge (static_shift_delay at ss_hot in the sign-off run of commit c7073d6).
 
 Pins
 ----

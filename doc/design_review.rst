@@ -288,3 +288,16 @@ cells drawn in later releases and is covered there).
        extraction are built; the lean control is not, and stays in signoff/pending with the CPU
        time.
      - CI wall and CPU time and the CPU seconds of each bench in the README
+   * - R24
+     - A lean control whose cross-coupled pair watches only its own gates can start phase 2
+       while the delayed phase 1 still drives the selection switches. A HOLD rise about 1 ns
+       after PHI1 once left a 0.73 V runt on a selection output in phase 2 at ss_hot, and every
+       HOLD edge of the control bench is 50 to 100 ns from a phase edge.
+     - low
+     - The pair's phase-1 busy input comes from the delayed phase 1 after its last driver,
+       through one gate that switches near the nmos threshold, and a bench adds HOLD edges and
+       a 1 ns PHI1 glitch 0.5, 1 and 2 ns after each phase edge at ss_hot and ff_hot.
+     - not yet: the glitch bench comes with the lean control, which is not in this release
+       (signoff/pending). Run outside CI, its cases read 1.16 and 1.76 mV on the nmos gates
+       (0.04 and 0.03 mV on the pmos gates) with the present control, and 2.3 and 7.0 uV with
+       the lean one, at ss_hot and ff_hot

@@ -287,3 +287,31 @@ Offset flattered by the extraction finger by finger
    of commit b6c3bd3, Extraction of the drawn cells). The figure signed off before was too
    good by about a third. scripts/regroup.py now regroups the fingers into exactly the
    schematic's devices, and the benches simulate that netlist through the extracted key.
+
+Lean control and the operating point
+   A control of 282 transistors (one cross-coupled pair after the HOLD gating, one delay for the
+   late phase 1, one busy detector for each phase that watches the delayed phase after its
+   last driver, the edge-triggered mode register kept) met both control rows at the four
+   corners and read 28.8 CPU s for one offset run at tt against 38.7 s. Its first cut, with
+   holding devices of 0.3 um up to 2 um long in the delays and detectors, lost the second
+   operating point of the whole stage at several corners (dynamic gmin, true gmin and source
+   stepping failed, singular matrix at inner nodes of PSP devices in the OTA, the sampler and
+   control). Every holding device was then made at least 0.5 um wide and at most 0.9 um long,
+   with the delays on MIM capacitors, and the nominal operating points converged at the four
+   corners and the four crossings at every gain. The mismatch runs still did not: one of eight
+   offset samples at tt (sample 6) lost its first operating point with a singular matrix at an
+   inner node of a group-A selection switch of the sampler, where the present control converges
+   in all eight. The lean control is therefore not in this release, and the CPU time stays over
+   its budget (signoff/pending).
+
+   A 1 ns PHI1 glitch 1 ns after PHI2 at ff_hot, with the busy release delay on nodes that the
+   detector's pmos charges, arrived while busy1 was still releasing and let a phase-1 gate and
+   P2 reach 1.60 V together. The release delay now sits on the detector output, which its wide
+   nmos discharges at once, and the same case reads 7 uV.
+
+Mode register against the static level shifter
+   A master latch with a weak keeper (0.3/2 um) held the output of lshift_static, which pulls up
+   through a 0.3/2 um pmos, at 0.43 V, so the register never took a mode (88 decode errors at tt).
+   The master of the lean control holds on its gate alone, because its window lasts a few
+   nanoseconds, and the slave has clocked feedback. The master of the present control has clocked
+   feedback as well, off while it follows its pin, and its decode checks pass with lshift_static.
