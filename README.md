@@ -9,8 +9,9 @@ sampling and 1 pF feedback capacitors per side, and a dynamic switched-capacitor
 output common mode at VCMO. A test mode lets a wafer-sort tester read each output on one pin.
 
 This release is the whole stage in transistors with its core, the OTA and the CMFB, drawn in
-Magic, checked by DRC and LVS and simulated as extracted in every whole-stage run. The other
-analog blocks are simulated from their schematic netlists. It also holds the test sequencer in
+Magic, checked by DRC and LVS and simulated as extracted in every whole-stage run, with the
+extracted fingers regrouped into exactly the devices of their schematics
+(doc/extraction.rst). The other analog blocks are simulated from their schematic netlists. It also holds the test sequencer in
 SystemVerilog with its Icarus benches and its routed layout from the PDK's OpenROAD flow, a
 real-number SystemVerilog model of the stage whose parameters come from block runs, and the
 datasheet, doc/datasheet.rst. The modes are built on the schematic of the sampler and control
@@ -86,12 +87,12 @@ on the input node with the offset.
 
 ## Results
 
-Every figure in the tables of this section comes from one run of `.ci/run` on commit d75140b
+Every figure in the tables of this section comes from one run of `.ci/run` on commit c7073d6
 on 2026-12-26, in a fresh clone with an empty HOME, which ran `signoff run` on both
 configurations side by side. Both ended in SIGNOFF PASS. In the whole-stage
 runs of signoff/anafold.toml the ota and cmfb cells are the netlists that Magic extracted from
-their layouts (capacitance only), and bias, sampler, testmux, lshift and control are their
-schematic netlists, so the netlist column reads "extracted core". signoff's own table labels
+their layouts (capacitance only) with the fingers regrouped into the schematic's devices, and
+bias, sampler, testmux, lshift, lshift_static and control are their schematic netlists, so the netlist column reads "extracted core". signoff's own table labels
 these rows "met on the schematic", because it gives a whole-stage row the label of its least
 extracted cell. The corners are tt (3.3 V, 27 C), ss_cold (2.7 V, -40 C), ss_hot (2.7 V,
 125 C) and ff_hot (3.6 V, 125 C). Mismatch rows use 40 fixed seeds at tt. The model rows come
@@ -104,24 +105,24 @@ gain of two without CDS.
 | settling | at most 200 ns | 116.6 ns | ss_cold | 67.6 to 116.6 ns | extracted core |
 | dc_gain | at least 66 dB | 75.0 dB | ff_hot | 75.0 to 75.7 dB | extracted core |
 | gain_swing_high, gain_swing_low (own) | at least 66 dB | 68.3 dB | ff_hot | 68.3 to 73.7 dB | extracted core |
-| output_cm_mismatch | within 15 mV | 6.51 mV | tt, sample 1 | -4.69 to 6.51 mV | extracted core |
-| output_cm | within 15 mV | 2.79 mV | ss_hot | 2.06 to 2.79 mV | extracted core |
+| output_cm_mismatch | within 15 mV | 5.28 mV | tt, sample 38 | -3.57 to 5.28 mV | extracted core |
+| output_cm | within 15 mV | 2.64 mV | ss_hot | 1.84 to 2.64 mV | extracted core |
 | inl | at most 0.05 % FS | 0.0111 % FS | ff_hot | 0.0008 to 0.0111 % FS | extracted core |
-| offset_mismatch | within 8 mV, mean and 3 sigma | -3.95 mV | tt | mean minus and plus 3 sigma -3.95 and 3.93 mV | extracted core |
+| offset_mismatch | within 8 mV, mean and 3 sigma | -5.44 mV | tt | mean minus and plus 3 sigma -5.44 and 5.39 mV | extracted core |
 | offset | within 8 mV | 0.0001 mV | ff_hot | nominal devices | extracted core |
-| noise (estimate from .noise) | at most 300 uVrms at 125 C | 276.9 uVrms | ff_hot | 256.7 to 276.9 uVrms, every corner at 125 C | extracted core |
+| noise (estimate from .noise) | at most 300 uVrms at 125 C | 278.3 uVrms | ff_hot | 257.9 to 278.3 uVrms, every corner at 125 C | extracted core |
 | supply_current | at most 0.8 mA at tt | 0.464 mA | tt | | extracted core |
 | function_tt | at most 1 % FS at tt | 0.038 % FS | tt | | extracted core |
 | function | at most 1 % FS | 0.056 % FS | ff_hot | 0.036 to 0.056 % FS | extracted core |
-| gain_error (stretch) | none | -0.107 % | ff_hot | -0.107 to -0.072 % | extracted core |
+| gain_error (stretch) | none | -0.107 % | ff_hot | -0.107 to -0.071 % | extracted core |
 | dm_phase_margin | at least 60 deg | 98.2 deg | ss_cold | 98.2 to 99.7 deg | extracted core |
 | cm_phase_margin | at least 45 deg | 98.4 deg | ff_hot | 98.4 to 100.5 deg | extracted core |
 | startup | at most 5 us | 2.13 us | ss_hot | 1.64 to 2.13 us | schematic (bias) |
 | test_mode | done = 1 | 1 | every corner | 1 at all four corners | extracted core, sequencer in Icarus |
-| test_pin_cm (stretch) | within 5 mV | -2.39 mV | ss_hot | -2.39 to -1.74 mV | extracted core |
-| testmode_readings (own) | at most 5 mV | 0.79 mV | ss_hot | 0.26 to 0.79 mV | extracted core |
-| testmode_levels (own) | at most 25 mV | 6.86 mV | ss_cold | 6.61 to 6.86 mV | extracted core |
-| model_agreement | at most 1 mV | 0.197 mV | ff_hot | 0.0086 to 0.197 mV | model against the extracted core |
+| test_pin_cm (stretch) | within 5 mV | -2.38 mV | ss_hot | -2.38 to -1.73 mV | extracted core |
+| testmode_readings (own) | at most 5 mV | 0.78 mV | ss_hot | 0.25 to 0.78 mV | extracted core |
+| testmode_levels (own) | at most 25 mV | 7.89 mV | ff_hot | 7.44 to 7.89 mV | extracted core |
+| model_agreement | at most 1 mV | 0.195 mV | ff_hot | 0.0085 to 0.195 mV | model against the extracted core |
 | thd (stretch) | at most -70 dBc | -83.3 dBc | ff_hot | -100.7 to -83.3 dBc | model |
 | sequencer_bench | 0 failures | 0 | | 237 checks (sequencer_checks, at least 6) | RTL in Icarus, around the model |
 | sequencer_reset | 0 unknown outputs | 0 | | | RTL in Icarus |
@@ -130,6 +131,8 @@ gain of two without CDS.
 | flow_violations | 0 | 0 | | | routed |
 | control_nonoverlap (own) | at least 1.5 ns | 2.99 ns | ff_hot | 2.99 to 4.96 ns | schematic (control) |
 | control_decode (own) | 0 errors | 0 | | all corners, every mode state | schematic (control) |
+| static_shift_delay (own) | at most 20 ns | 6.91 ns | ss_hot | 3.45 to 6.91 ns | schematic (lshift_static) |
+| static_shift_swing (own) | at least 99 % of VDD | 99.9996 % | ff_hot | 99.9996 to 100 % | schematic (lshift_static) |
 
 The modes are judged by rows of the project's own in the same run, with the mode set by the
 deck parameters gain and cds. Each row names its corners and, where it runs at fewer than
@@ -137,24 +140,24 @@ four, its reason in signoff/anafold.toml.
 
 | Row | Mode | Limit | Worst | Where | Range | Netlist |
 |---|---|---|---|---|---|---|
-| settling_sar | gains two and four, SAR client | at most 200 ns | 165.5 ns | ss_cold, gain four | 81.3 to 165.5 ns (gain two at most 147.6 ns) | extracted core |
+| settling_sar | gains two and four, SAR client | at most 200 ns | 165.5 ns | ss_cold, gain four | 81.3 to 165.5 ns | extracted core |
 | settling_sar_gain1 | gain one, SAR client | at most 200 ns | 82.5 ns | ss_cold | 66.2 and 82.5 ns, ss_hot and ss_cold | extracted core |
 | settling_sar_cds | CDS at gain two, SAR client | at most 200 ns | 147.6 ns | ss_cold | 131.8 and 147.6 ns, ss_hot and ss_cold | extracted core |
 | function_gain4 | gain four | at most 1 % FS | 0.074 % FS | ff_hot | 0.048 to 0.074 % FS | extracted core |
 | function_gain1 | gain one | at most 1 % FS | 0.019 % FS | ff_hot | 0.012 to 0.019 % FS | extracted core |
-| gain_error_modes (stretch) | gains four and one | none | -0.141 % | ff_hot, gain four | gain four -0.141 to -0.095 %, gain one -0.036 to -0.024 % | extracted core |
-| inl_modes | gains one and four | at most 0.05 % FS | 0.0146 % FS | ff_hot, gain four | 0.0014 to 0.0146 % FS at ss_hot and ff_hot | extracted core |
-| noise_modes (estimate from .noise) | gains one and four | at most 150 uVrms at the input at 125 C | 136.9 uVrms | ff_hot, gain one | 81.1 to 136.9 uVrms | extracted core |
-| noise_cds (estimate from .noise) | CDS at gains one, two and four | at most 200 uVrms at the input at 125 C | 183.6 uVrms | ff_hot, gain two | 105.7 to 183.6 uVrms | extracted core |
-| dm_phase_margin_gain1 | gain one, with and without the SAR load | at least 60 deg | 92.2 deg | ff_hot, no SAR load | 92.2 to 98.6 deg | extracted core |
+| gain_error_modes (stretch) | gains four and one | none | -0.141 % | ff_hot, gain four | -0.141 to -0.024 % | extracted core |
+| inl_modes | gains one and four | at most 0.05 % FS | 0.0150 % FS | ff_hot, gain four | 0.0014 to 0.0150 % FS at ss_hot and ff_hot | extracted core |
+| noise_modes (estimate from .noise) | gains one and four | at most 150 uVrms at the input at 125 C | 138.4 uVrms | ff_hot, gain one | 81.4 to 138.4 uVrms | extracted core |
+| noise_cds (estimate from .noise) | CDS at gains one, two and four | at most 200 uVrms at the input at 125 C | 185.8 uVrms | ff_hot, gain two | 106.6 to 185.8 uVrms | extracted core |
+| dm_phase_margin_gain1 | gain one, with and without the SAR load | at least 60 deg | 92.1 deg | ff_hot, no SAR load | 92.1 to 98.6 deg | extracted core |
 | dm_phase_margin_cds | CDS phase 1, with and without the SAR load | at least 60 deg | 66.4 deg | ss_hot, SAR load on | 66.4 to 95.5 deg | extracted core |
-| cds_offset_mismatch | CDS at gain two | within 0.5 mV, mean and 3 sigma | -0.050 mV | tt | mean minus and plus 3 sigma -0.050 and 0.043 mV | extracted core |
+| cds_offset_mismatch | CDS at gain two | within 0.5 mV, mean and 3 sigma | 0.040 mV | tt | mean minus and plus 3 sigma -0.038 and 0.040 mV | extracted core |
 | cds_offset | CDS at gain two | within 0.5 mV | -0.0008 mV | ff_hot | nominal devices | extracted core |
 | mode_change | GAIN 00 to 01 in phase 2 | at most 0.05 % | 0.0010 % | ff_hot | 0.0001 and 0.0010 %, ss_cold and ff_hot | extracted core |
 | test_mode_gain4_cds | gain four with CDS, VREF 1.5 V | done = 1 at tt | 1 | tt | | extracted core, sequencer in Icarus |
 | test_mode_gain4_cds_gain | gain four with CDS, VREF 1.5 V | within 1 % at tt | -0.64 % | tt | gain 3.975 from the two reference readings | extracted core, sequencer in Icarus |
-| model_agreement_gain1 | gain one | at most 1 mV | 0.061 mV | ff_hot | 0.0010 to 0.061 mV | model against the extracted core |
-| model_agreement_gain4 | gain four | at most 1 mV | 0.274 mV | ff_hot | 0.022 to 0.274 mV | model against the extracted core |
+| model_agreement_gain1 | gain one | at most 1 mV | 0.060 mV | ff_hot | 0.0013 to 0.060 mV | model against the extracted core |
+| model_agreement_gain4 | gain four | at most 1 mV | 0.271 mV | ff_hot | 0.021 to 0.271 mV | model against the extracted core |
 
 The noise rows of the modes are referred to the input, and each is the sum of a phase-1 and a
 phase-2 part (ss_cold at 125 C gives the figures of ss_hot). In the CDS phase 1 the SAR's DAC
@@ -162,13 +165,13 @@ is off the outputs, as a SAR that converts in phase 1 has it.
 
 | Mode at 125 C | tt | ss_hot | ff_hot |
 |---|---|---|---|
-| gain one | 65.6 + 113.8 = 131.4 uV | 63.0 + 112.6 = 129.0 uV | 68.6 + 118.5 = 136.9 uV |
-| gain four | 65.6 + 52.1 = 83.8 uV | 63.0 + 50.9 = 81.1 uV | 68.6 + 54.5 = 87.6 uV |
-| CDS, gain one | 98.3 + 113.8 = 150.4 uV | 92.7 + 112.6 = 145.8 uV | 103.2 + 118.5 = 157.1 uV |
-| CDS, gain two | 150.6 + 88.5 = 174.7 uV | 141.2 + 86.8 = 165.7 uV | 158.6 + 92.5 = 183.6 uV |
-| CDS, gain four | 98.3 + 52.1 = 111.2 uV | 92.7 + 50.9 = 105.7 uV | 103.2 + 54.5 = 116.7 uV |
+| gain one | 65.7 + 115.2 = 132.6 uV | 63.1 + 113.8 = 130.1 uV | 68.7 + 120.2 = 138.4 uV |
+| gain four | 65.7 + 52.5 = 84.1 uV | 63.1 + 51.4 = 81.4 uV | 68.7 + 55.0 = 88.0 uV |
+| CDS, gain one | 99.3 + 115.2 = 152.1 uV | 93.4 + 113.8 = 147.2 uV | 104.4 + 120.2 = 159.2 uV |
+| CDS, gain two | 152.1 + 89.4 = 176.4 uV | 142.4 + 87.5 = 167.1 uV | 160.5 + 93.5 = 185.8 uV |
+| CDS, gain four | 99.3 + 52.5 = 112.3 uV | 93.4 + 51.4 = 106.6 uV | 104.4 + 55.0 = 118.0 uV |
 
-The parts add in power, not in amplitude. The phase margin of the CDS phase 1 is lowest with
+The parts add in power, not in amplitude, and each is rounded on its own. The phase margin of the CDS phase 1 is lowest with
 the SAR's DAC on the outputs (66.4 deg at ss_hot, 94.7 deg without it), because the 2 um
 top-plate switch between each output and the input node adds a lag that grows with the load.
 
@@ -176,9 +179,9 @@ The noise row is the sum of two parts, both estimates from .noise with the extra
 
 | Corner at 125 C | Phase 1, sampled charge | Phase 2, OTA and switches | Total |
 |---|---|---|---|
-| tt | 196.9 uV | 177.1 uV | 264.8 uV |
-| ss_cold, ss_hot | 189.2 uV | 173.5 uV | 256.7 uV |
-| ff_hot | 205.9 uV | 185.1 uV | 276.9 uV |
+| tt | 197.1 uV | 178.8 uV | 266.1 uV |
+| ss_cold, ss_hot | 189.4 uV | 175.0 uV | 257.9 uV |
+| ff_hot | 206.1 uV | 187.1 uV | 278.3 uV |
 
 The drawn core is judged alone by signoff/core.toml, of kind analog, in the same run: SIGNOFF
 PASS, DRC clean on the kit's deck, LVS matched, and dc_gain 75.0 dB at ff_hot (75.0 to
@@ -200,10 +203,12 @@ pair's gate area that Magic's rules for this kit count once more as wiring. With
 gate capacitance a side (34 fF a unit in the operating point of ota_ac at tt on the schematic)
 and the sampler's estimated 40 fF, the input node comes to about 0.35 pF, its budget.
 
-No row of either configuration is pending; signoff/pending holds one item of the project's own,
-the CI time (see CI time). gain_swing_high, gain_swing_low, testmode_readings, testmode_levels,
-control_nonoverlap, control_decode and the rows of the modes are rows of this project's own
-configuration. The four planted faults of signoff/anafold.toml were caught in the same run:
+No row of either configuration is pending. signoff/pending holds items of the project's own:
+the CI time (see CI time), the lean control that would cut it, the first operating point of the
+over-range bench with railed inputs at ff_passive_slow, and two misses at the crossings of the
+ranges (see Crossings of the ranges). gain_swing_high, gain_swing_low, testmode_readings,
+testmode_levels, control_nonoverlap, control_decode, static_shift_delay, static_shift_swing and
+the rows of the modes are rows of this project's own configuration. The four planted faults of signoff/anafold.toml were caught in the same run:
 the start-up kick wired to VBN (startup), the VK1 triode device drawn ten times too wide
 (dc_gain, 53.4 to 55.1 dB, which the model's gain parameter follows), the sequencer cleared by
 RST_N alone (sequencer_bench), and the nand of group B's output switches left without its gain gate, which
@@ -302,7 +307,10 @@ run on the circuits of commit cfcff59, in which the last benches did not finish 
 time-out because a sign-off run shared the machine. The gain at the swing ends reads 65.7 dB
 at ss with the bcs passives, below the 66 dB of the gain_swing rows (signoff/pending); every
 other row held. The model bench was not run at the crossings after the modes came into the
-model.
+model. The over-range bench was run again at all four crossings on the circuits of commit
+3dc417a: at the two 2.7 V hot crossings the sample after the over-range one is 0.07 and 0.11%
+off a later sample of the same input, above the 0.05% settling accuracy, and at ff_passive_slow
+the present control loses the first operating point of the run (both in signoff/pending).
 
 ## Getting started
 
@@ -312,7 +320,8 @@ make check
 ```
 
 `make setup` makes a Python environment in build/venv with numpy, scipy, pytest, matplotlib and
-klayout. `make check` draws the OTA and CMFB layouts with Magic into build/layout, compiles
+klayout. `make check` draws the OTA and CMFB layouts with Magic into build/layout, extracts
+them and regroups their fingers into the schematic's devices (build/regrouped), compiles
 the sequencer for the testmode bench, runs `signoff run` on every configuration in signoff/
 side by side, prints the pending list and runs the
 tests of the project's scripts. `.ci/run` does the same on a fresh machine after installing
@@ -339,7 +348,7 @@ one simulation at a time (about 18 minutes).
 
 | Configuration | Kind | Cells | Rows |
 |---|---|---|---|
-| signoff/anafold.toml | models | all seven, ota and cmfb extracted from their layouts | every row of the specification, and the own rows; the model, sequencer and flow as command benches |
+| signoff/anafold.toml | models | all eight, ota and cmfb extracted from their layouts and regrouped | every row of the specification, and the own rows; the model, sequencer and flow as command benches |
 | signoff/core.toml | analog | ota and cmfb, drawn | dc_gain on the extracted core, tie_distance and wide_space_violations from the project's rule script, DRC, LVS and the layout fault |
 
 ## Benches
@@ -360,6 +369,7 @@ one simulation at a time (about 18 minutes).
 | ota_ac | bench/ota_ac.sp | gain_db, and gain_high_db and gain_low_db with one output at 1.8 V and 0.6 V |
 | ota_loop, cm_loop | bench/ota_loop.sp, bench/cm_loop.sp | pm_deg by double injection |
 | startup | bench/startup.sp | time_us from a fast and a slow supply ramp against a separately solved live current, the reference current taken from a tail unit on VBT |
+| lshift | bench/lshift.sp | static_delay_ns and static_swing_pct of lshift_static, each output loaded by a control gate and 10 fF, with the same figures of lshift beside them |
 | control | bench/control.sp | nonoverlap_ns with HOLD changed inside both phases, decode_errors over the CFG and TSEL states and the eight states of GAIN and CDS, with mode changes in the middle of phase 2, late in phase 1 and under HOLD |
 | rules | scripts/layout_rules.py | tie_distance_um (LU.b) and wide_space_violations on the drawn GDS |
 | model | scripts/model_bench.py, bench/model/ | block runs for the model's parameters, the full-scale step on the model and on the transistors at gains two, one and four (vod_error_mv, vod_error_gain1_mv, vod_error_gain4_mv), thd_dbc from a 100 kHz sine through the model |
@@ -383,55 +393,64 @@ startup benches into figures, and tests/ holds the tests of every script.
 
 ## CI time
 
-`.ci/run` of commit d75140b, in a fresh clone with an empty HOME and the shared folder beside
-it, took 37 min 17 s of wall time and 15,597 CPU seconds of user time on this 8-core machine,
-exit 0, with both configurations at SIGNOFF PASS, 45 rows and 4 faults in signoff/anafold.toml,
-and 359 tests passed. A make crossings run at low priority shared the first minutes. It adds
-the model's agreement at gains one and four (two more transistor steps in each model run), the
-test mode at a gain of four with CDS (one more 16.5 us run), three models in the sequencer's
-bench and the rebuilt group drivers to the run of commit 04a3b1d below.
+`.ci/run` of commit c7073d6, in a fresh clone with an empty HOME and the shared folder beside
+it, took 29 min 12 s of wall time and 12,054 CPU seconds (11,994 s user and 60 s system, from
+/usr/bin/time) on this 8-core machine, exit 0, with both configurations at SIGNOFF PASS, 47 rows
+and 4 faults in signoff/anafold.toml, and 380 tests passed. That is over the budget of 10,000
+CPU seconds, which a machine of two cores needs to finish within the 120 minutes of CI, so the
+CI time stays in signoff/pending.
 
-`.ci/run` of commit 04a3b1d, in a fresh clone with an empty HOME and the shared folder beside
-it, took 33 min 24 s of wall time and 14,190 CPU seconds of user time (236 min 30 s, and 68 s
-of system time) on this 8-core machine, exit 0, with both configurations at SIGNOFF PASS and
-328 tests passed. That is 3 min 24 s over the 30 minutes aimed at, which stays listed in
-signoff/pending. The run of commit 59b89f4, the first with the modes, took 67 min 44 s and
-28,664 CPU seconds; the release before the modes took 17 to 19 minutes and about 7,500 CPU
-seconds. The rows ran for 30 min 14 s with eight runs at a time, the planted faults for 148 s
-after them, and the set-up, the core configuration, which ran beside the rows, and the tests
-for the rest. The longest single run was testmode at ss_cold, 556 s.
+The cost of a run follows the transistors of the stage, because ngspice spends most of it
+evaluating the PSP devices. Against commit 9efdb2a the stage went from 864 to 614 transistor
+instances as ngspice sees them, each subcircuit expanded: the OTA from 224 to 37 and the CMFB
+from 52 to 23 (with its six MIM units) by the regrouped extraction, and the eight static
+level shifters from 80 to 32. Control keeps its 418 transistors, 68% of the stage, because the
+lean control of 282 lost an operating point in the mismatch runs (doc/failures.rst). One
+offset run at tt (two clock cycles, `signoff sim` run alone) took 62.6 CPU s on commit 9efdb2a
+and 33.7 s on commit c7073d6. In ngspice alone on the same deck it took 38.7 s with the present
+control and 28.8 s with the lean one. The sequencer bench lets its stage models step at 0.05 ns, which left every
+reading unchanged to 1 uV and took it from 304 to 58 s.
 
-The mode register, the switch drivers of groups A, B and C and their busy detectors had taken
-the whole stage from 590 to 956 transistors (each instance counted once, the extracted OTA
-with one device for each finger), and the rows of the modes added 88 whole-stage runs. ngspice's
-rusage of one offset run at tt put 85% of the time in loading the device equations, and the
-time steps at the deck's 1 ns between the clock edges, with about 300 steps at each edge of the
-logic. The time was halved without changing a bench's length or a row's sample count
-(doc/failures.rst): the decks that read the outputs at fixed instants let the step grow to
-10 ns between edges and the settle decks to 1 ns, the selection drivers of control lost their
-delay-matched pairs (control 510 to 438 transistors, the stage 884), and the offset bench reads
-the offset without and with CDS in one run of two cycles. That run also held VCMFB by a servo
-in a single operating point in place of the initial condition set from a first one, which put
-a bench element on a node inside the IP and is undone (about 5 s of each run's 20 to 70 s). The heaviest benches of the run were
+The same run takes more CPU time when eight runs share the machine: the offset run at tt took
+51 s of wall time, single-threaded, inside the CI run. The figures below are one run of each
+bench at tt, run alone or two at a time with `signoff sim --corner tt --samples 0 -j 1` on the
+circuits of commit c7073d6, with the runs that each bench makes in .ci/run.
 
-| Bench | Runs | Seconds |
-|---|---|---|
-| stage_cm | 4 corners and 40 mismatch samples of 1.95 us | 3,027 |
-| testmode | 4 corners of 16.5 us with the sequencer in Icarus | 2,107 |
-| inl | 4 corners of 8.5 us, and 4 more at gains one and four | 2,081 |
-| offset | 4 corners and 40 mismatch samples of 1 us, without and then with CDS | 1,838 |
-| settle_sar | 12 runs of 3.5 us | 1,053 |
-| stage | 4 corners of 2 us at each of the three gains | 874 |
-| model | 4 corners: block runs, the step on the transistors to 0.96 us, two model runs | 874 |
-| control | 4 corners of 7 us | 740 |
-| settle | 4 corners of 3.5 us | 410 |
+| Bench | CPU s of one run at tt | Runs in .ci/run | Estimate for .ci/run (s) |
+|---|---|---|---|
+| stage_cm | 50 | 44 (4 corners and 40 mismatch samples of 1.95 us) | 2,213 |
+| testmode | 358 | 5 (4 corners of 16.5 us and one at a gain of four with CDS) | 1,791 |
+| inl | 200 | 8 (4 corners of 8.5 us, and 4 more at gains one and four) | 1,599 |
+| offset | 34 | 44 (4 corners and 40 mismatch samples of 1 us) | 1,484 |
+| model | 197 | 4 (4 corners: block runs, three transistor steps, model runs) | 790 |
+| settle_sar | 65 | 12 (12 runs of 3.5 us) | 780 |
+| stage | 52 | 12 (4 corners of 2 us at each of the three gains) | 628 |
+| control | 154 | 4 (4 corners of 7 us) | 615 |
+| settle | 63 | 4 (4 corners of 3.5 us) | 252 |
+| flow | 67 | 1 (no corner) | 67 |
+| sequencer | 60 | 1 (no corner) | 60 |
+| noise_mode | 4 | 15 (15 runs) | 53 |
+| ota_ac | 13 | 4 (4 corners) | 53 |
+| mode_loop | 2 | 16 (16 runs) | 34 |
+| noise | 8 | 4 (4 corners at 125 C) | 32 |
+| cm_loop | 8 | 4 (4 corners) | 31 |
+| ota_loop | 6 | 4 (4 corners) | 22 |
+| startup | 4 | 4 (4 corners) | 15 |
+| lshift | 2 | 4 (4 corners) | 6 |
 
-Each figure is the sum of the wall times of the runs of one bench, each run single-threaded,
-with eight runs at a time. The remaining benches took 845 seconds together. The 300-seed,
-crossing and plot targets are not part of CI. With the runs packed eight at a time the rows
-take the CPU time over eight, so a shorter CI needs fewer device evaluations: the 438
-transistors of control are half of the stage, and a leaner mode register and group drivers are
-the next place to look.
+The estimate multiplies the run at tt by the runs of .ci/run, so it leaves out the spread over
+the corners. mode_change runs only at ss_cold and ff_hot (two runs of about 50 s of wall time in .ci/run). The planted
+faults rerun their rows at every corner (110 s of wall time in .ci/run). The CPU seconds of a
+run with several deck parameters (testmode, inl, stage, settle_sar, noise_mode, mode_loop) are
+the mean over the runs that `signoff sim` made at tt.
+
+The share that does not scale with the stage was timed on its own in a clone of commit
+38be566: `make setup` 17 s, the layouts, their regrouping and the co-simulation build 5 s, the
+flow 84 s, the sequencer benches 62 s (after the change above), the tests 54 s, and the drawn
+core's configuration signoff/core.toml about 45 s, which with the package installation comes
+to about 300 CPU seconds. The rest is whole-stage simulation, and most of it is control: scaled
+by the offset run at tt (38.7 to 28.8 s), the lean control would bring the same .ci/run to
+about 9,000 CPU seconds.
 
 ## Documents
 
@@ -439,3 +458,4 @@ the next place to look.
 - doc/failures.rst records each design failure met so far, with its cause and fix.
 - doc/crossings.rst holds the results at the crossings of the ranges.
 - doc/datasheet.rst is the datasheet of the IP, with its curves.
+- doc/extraction.rst describes how the drawn cells are extracted and regrouped for simulation, and compares the regrouped netlists with one device for each finger.
