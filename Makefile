@@ -27,9 +27,10 @@ test: setup regroup
 
 layout: $(CELLS:%=build/layout/%.gds)
 
+# a new layout takes its regrouped netlist away, so that no bench simulates one left from an older layout
 build/layout/%.gds: layout/%.tcl
 	mkdir -p build/layout
-	rm -f $@
+	rm -f $@ build/regrouped/$*.spice
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
 	test -s $@
 
