@@ -298,6 +298,6 @@ cells drawn in later releases and is covered there).
        through one gate that switches near the nmos threshold, and a bench adds HOLD edges and
        a 1 ns PHI1 glitch 0.5, 1 and 2 ns after each phase edge at ss_hot and ff_hot.
      - not yet: the glitch bench comes with the lean control, which is not in this release
-       (signoff/pending). Run outside CI, its cases read 1.16 and 1.76 mV on the nmos gates
+       (signoff/pending). Run outside CI on the circuits of commit 3dc417a (schematic control), its cases read 1.16 and 1.76 mV on the nmos gates
        (0.04 and 0.03 mV on the pmos gates) with the present control, and 2.3 and 7.0 uV with
        the lean one, at ss_hot and ff_hot

@@ -292,13 +292,16 @@ Lean control and the operating point
    A control of 282 transistors (one cross-coupled pair after the HOLD gating, one delay for the
    late phase 1, one busy detector for each phase that watches the delayed phase after its
    last driver, the edge-triggered mode register kept) met both control rows at the four
-   corners and read 28.8 CPU s for one offset run at tt against 38.7 s. Its first cut, with
+   corners and read 28.8 CPU s for one offset run at tt against 38.7 s (ngspice alone on the
+   deck of ``signoff sim``, the circuits of commit 3dc417a with either control, schematic cells
+   but for the regrouped ota and cmfb). Its first cut, with
    holding devices of 0.3 um up to 2 um long in the delays and detectors, lost the second
    operating point of the whole stage at several corners (dynamic gmin, true gmin and source
    stepping failed, singular matrix at inner nodes of PSP devices in the OTA, the sampler and
    control). Every holding device was then made at least 0.5 um wide and at most 0.9 um long,
    with the delays on MIM capacitors, and the nominal operating points converged at the four
-   corners and the four crossings at every gain. The mismatch runs still did not: one of eight
+   corners and the four crossings at every gain. The mismatch runs still did not (``signoff sim
+   offset --corner tt --samples 8`` with the same circuits): one of eight
    offset samples at tt (sample 6) lost its first operating point with a singular matrix at an
    inner node of a group-A selection switch of the sampler, where the present control converges
    in all eight. The lean control is therefore not in this release, and the CPU time stays over

@@ -446,7 +446,7 @@ the mean over the runs that `signoff sim` made at tt.
 
 The share that does not scale with the stage was timed on its own in a clone of commit
 38be566: `make setup` 17 s, the layouts, their regrouping and the co-simulation build 5 s, the
-flow 84 s, the sequencer benches 62 s (after the change above), the tests 54 s, and the drawn
+flow 84 s, the sequencer benches 62 s (timed on commit 3dc417a, after the change above), the tests 54 s, and the drawn
 core's configuration signoff/core.toml about 45 s, which with the package installation comes
 to about 300 CPU seconds. The rest is whole-stage simulation, and most of it is control: scaled
 by the offset run at tt (38.7 to 28.8 s), the lean control would bring the same .ci/run to
