@@ -52,15 +52,14 @@ alter @i.xph1.iinj[acmag] = 1
 alter @i.xph2.iinj[acmag] = 1
 ac dec 20 100k 1g
 
-* T' from the voltage run, corrected for the loading ratio found from the current run
+* the loop gain of each phase from the two runs
+.include $ROOT/bench/loop_gain.inc
 let ti1 = i(v.xph1.vbrk)/(1 - i(v.xph1.vbrk))
 let ti2 = i(v.xph2.vbrk)/(1 - i(v.xph2.vbrk))
 let va1 = ac1.tv1
 let va2 = ac1.tv2
-let r1 = (1 + va1)/(ti1 - 1)
-let r2 = (1 + va2)/(ti2 - 1)
-let t1 = (va1 + r1)/(1 + r1)
-let t2 = (va2 + r2)/(1 + r2)
+let t1 = loopgain(va1, ti1)
+let t2 = loopgain(va2, ti2)
 let m1 = mag(t1)
 let m2 = mag(t2)
 let p1 = 180/pi*cph(t1)

@@ -11,7 +11,8 @@ vp1b P1B 0 {vdd}
 vp2 P2 0 {vdd}
 vp2b P2B 0 0
 
-* the open-loop setup of bench/ota_ac.sp with one copy, its target stepped from the control block
+* the open-loop setup of the ota_ac bench with one copy, its target stepped from the control block;
+* the common-mode loop is closed at AC through the VCMFB servo, as there
 .subckt openloop VDD VCMO VREF INP INN P1 P1B P2 P2B OUTP OUTN target=0
 xs VDD 0 VCMO VREF INP INN OUTP OUTN XP XN XPS XNS VCMFB VCMFB P1 P1B P2 P2B stage_held
 vacp XP XPD dc 0 ac 0.5
@@ -25,7 +26,6 @@ rf EF EFF 1meg noisy=0
 rfg EFF VCMFB 100meg noisy=0
 cxp XPD 0 1
 cxn XND 0 1
-cf EFF 0 1
 rxps XPS VCMO 1 noisy=0
 rxns XNS VCMO 1 noisy=0
 .ends

@@ -58,10 +58,10 @@ let iy = i(vbrkp) - i(vbrkn)
 let ix = 1 - iy
 let ti = iy/ix
 
-* T' from the voltage run, corrected for the loading ratio found from the current run
+* the loop gain from the two runs
+.include $ROOT/bench/loop_gain.inc
 let tv2 = ac1.tv
-let r = (1 + tv2)/(ti - 1)
-let t = (tv2 + r)/(1 + r)
+let t = loopgain(tv2, ti)
 let tmag = mag(t)
 let tph = 180/pi*cph(t)
 meas ac fc_hz when tmag=1

@@ -13,8 +13,12 @@ vp2b P2B 0 0
 
 * The gates take the test signal over nodes that 1 F holds at AC ground. At DC those nodes
 * follow the outputs less half the target, so the outputs sit at the target (0 V and the two
-* swing ends), and VCMFB follows VB + VOC - VCMO, the steady state of the dynamic CMFB.
-* The DC paths are noiseless and filtered by 1 F, so they drop out of the AC analysis above a few kHz.
+* swing ends). Those paths are noiseless and drop out of the AC analysis above a few kHz.
+* VCMFB follows VB + VOC - VCMO, the steady state of the dynamic CMFB, at DC and at AC: no
+* capacitor holds its servo, so the common-mode loop stays closed at the 1 Hz of the gain
+* readings, as the CMFB capacitors keep it closed in the amplification phase, and those
+* capacitors take over above a few kHz. With one output near a rail the two halves' output
+* resistances differ, and the closed loop lets the weaker half set the differential gain.
 * VCMFB takes 100 Mohm rather than more, because switch leakage at 125 C would move it.
 .subckt openloop VDD VCMO VREF INP INN P1 P1B P2 P2B OUTP OUTN target=0
 xs VDD 0 VCMO VREF INP INN OUTP OUTN XP XN XPS XNS VCMFB VCMFB P1 P1B P2 P2B stage_held
@@ -29,7 +33,6 @@ rf EF EFF 1meg noisy=0
 rfg EFF VCMFB 100meg noisy=0
 cxp XPD 0 1
 cxn XND 0 1
-cf EFF 0 1
 
 * the sampler's input nodes sit at VCMO, so Cf loads each output without closing the loop
 rxps XPS VCMO 1 noisy=0

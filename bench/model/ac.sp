@@ -79,14 +79,13 @@ meas ac rheld_ohm find rheld at=100k
 meas ac rcross_ohm find rcross at=100k
 
 * common-mode loop gain by double injection, as cm_loop
+.include $ROOT/bench/loop_gain.inc
 let tv1 = -v(xcm1v.vcmfbs)/v(xcm1v.vcmfbo)
 let tv2 = -v(xcm2v.vcmfbs)/v(xcm2v.vcmfbo)
 let ti1 = i(v.xcm1i.vbrk)/(1 - i(v.xcm1i.vbrk))
 let ti2 = i(v.xcm2i.vbrk)/(1 - i(v.xcm2i.vbrk))
-let r1 = (1 + tv1)/(ti1 - 1)
-let r2 = (1 + tv2)/(ti2 - 1)
-let t1 = (tv1 + r1)/(1 + r1)
-let t2 = (tv2 + r2)/(1 + r2)
+let t1 = loopgain(tv1, ti1)
+let t2 = loopgain(tv2, ti2)
 let m1 = mag(t1)
 let m2 = mag(t2)
 meas ac cm_fc1_hz when m1=1 from=100k

@@ -2,8 +2,9 @@
 
 * open loop in the amplification phase, the sampler's input nodes at VCMO so that Cf loads
 * each output; drive goes to the gates, load into the outputs
-* The DC paths of the floating nodes are those of ota_ac: 1 F holds them at AC ground, and
-* 100 Mohm on VCMFB and XP, XN keeps them out of the analysis above a few kHz.
+* The DC paths of the floating nodes are those of the ota_ac bench: 1 F holds XP and XN at AC
+* ground; the VCMFB servo acts at AC too, so the common-mode loop is closed at the 1 Hz of the
+* gain readings, and its 100 Mohm keeps it out of the analysis above a few kHz.
 .subckt openloop VDD VCMO VREF INP INN LO HI target=0 drive=0 load=0
 xs VDD 0 VCMO VREF INP INN OUTP OUTN XP XN XPS XNS VCMFB VCMFB LO HI HI LO stage_held
 vacp XP XPD dc 0 ac {drive}
@@ -19,7 +20,6 @@ rf EF EFF 1meg noisy=0
 rfg EFF VCMFB 100meg noisy=0
 cxp XPD 0 1
 cxn XND 0 1
-cf EFF 0 1
 vxps XPS VCMO 0
 vxns XNS VCMO 0
 .ends
