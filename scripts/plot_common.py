@@ -54,7 +54,8 @@ def read_run(folder):
         raise MeasurementError(f"{cells}: cannot read ({error})") from None
     extracted = []
     for cell in DRAWN:
-        if f"* {cell}, extracted by magic" in lines:
+        # signoff heads a cell from Magic's extraction or from the project's own (regrouped) one
+        if f"* {cell}, extracted by magic" in lines or f"* {cell}, extracted by the project" in lines:
             extracted.append(cell)
         elif f"* {cell}" not in lines:
             raise MeasurementError(f"{cells}: no {cell} cell")

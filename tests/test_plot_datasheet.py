@@ -47,6 +47,16 @@ def test_extracted_run(tmp_path):
     assert plot_common.netlist_label([run]) == "extracted OTA and CMFB"
 
 
+def test_regrouped_run(tmp_path):
+    # the project's own extraction (regrouped fingers) counts as extracted, one cell at a time
+    folder = make_run(tmp_path, "tt")
+    cells = folder / "cells.spice"
+    cells.write_text(cells.read_text().replace("* ota, extracted by Magic", "* ota, extracted by the project"))
+    assert plot_common.netlist_label([plot_common.read_run(folder)]) == "extracted OTA and CMFB"
+    cells.write_text(cells.read_text().replace("* cmfb, extracted by Magic", "* cmfb"))
+    assert plot_common.netlist_label([plot_common.read_run(folder)]) == "extracted OTA, schematic CMFB"
+
+
 def test_mode_run_corner(tmp_path):
     run = plot_common.read_run(make_run(tmp_path, "ss_cold_cds_1_gain_4.0"))
     assert run.corner == "ss_cold"
