@@ -12,13 +12,19 @@ four at ss_cold_high and ff_hot_low, mode_change and overrange) did not finish w
 30-minute time-out. They are marked not run and were not run again. Mismatch was not run at
 these points.
 
-The gain at the swing ends falls to 65.7 dB at ss_passive_fast (ss transistors with the bcs
-resistor at 2.7 V and 125 C), below the 66 dB of the gain_swing rows. The 30% larger bias
-reference of the SAR client sets it: the fast rppd raises every current further while the
-supply is at its lowest, and the same point read 68.4 dB before that change. No locked corner
-has this combination. The miss is listed in signoff/pending. Every other row held at all four
-points, and the tightest of the modes is the CDS phase margin with the SAR load, 63.1 deg at
-ss_passive_fast.
+The rows on the gain at the swing ends and on the four phase margins come from a later run,
+``signoff sim`` of ota_ac, ota_loop, cm_loop and mode_loop at these four points on commit
+2f92181 (regrouped ota and cmfb, schematic bias and sampler), which reads the gain with the
+common-mode loop closed at AC, as the CMFB capacitors hold it in the amplification phase, and
+combines the double injection as 1/(1 + T) = 1/(1 + Tv) + 1/(1 + Ti). The figures of those
+rows in the cfcff59 run came from the former measurements and are withdrawn.
+
+The gain at the swing ends fails the 66 dB of the gain_swing rows at both 2.7 V hot points:
+57.7 dB at ss_passive_fast (ss transistors with the bcs passives) and 61.6 dB at ff_hot_low.
+It fails at the locked corner ff_hot too (60.8 dB), where the NMOS cascode on the side at
+0.6 V has left saturation. The CDS phase margin with the SAR load fails its 60 deg at
+ss_passive_fast (57.4 deg) and holds with 1.2 deg to spare at ff_hot_low. Both misses are
+listed in signoff/pending. Every other row that ran held at all four points.
 
 .. list-table::
    :header-rows: 1
@@ -40,10 +46,10 @@ ss_passive_fast.
      - 75.6
      - 74.7
    * - gain at the swing ends (dB, at least 66)
-     - 72.9
-     - 67.1
-     - **65.7**
-     - 72.9
+     - 72.6
+     - **61.6**
+     - **57.7**
+     - 72.7
    * - output_cm (mV, within 15)
      - 1.76
      - 3.04
@@ -75,15 +81,15 @@ ss_passive_fast.
      - 0.063
      - 0.038
    * - dm_phase_margin (deg, at least 60)
-     - 97.7
-     - 100.3
-     - 100.3
-     - 98.0
+     - 87.7
+     - 87.9
+     - 88.4
+     - 87.6
    * - cm_phase_margin (deg, at least 45)
-     - 100.5
-     - 98.4
-     - 94.0
-     - 99.9
+     - 82.1
+     - 78.4
+     - 73.5
+     - 84.6
    * - startup (us, at most 5)
      - 1.60
      - 1.95
@@ -180,15 +186,15 @@ Modes
      - 180.8
      - 167.4
    * - dm_phase_margin_gain1 (deg, at least 60)
-     - 92.4
-     - 93.3
-     - 91.6
-     - 92.1
+     - 66.6
+     - 65.6
+     - 63.5
+     - 66.0
    * - dm_phase_margin_cds (deg, at least 60)
-     - 82.8
-     - 67.6
-     - 63.1
-     - 84.0
+     - 77.4
+     - 61.2
+     - **57.4**
+     - 78.3
    * - cds_offset (mV, within 0.5)
      - -0.0008
      - -0.0002

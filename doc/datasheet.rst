@@ -459,17 +459,17 @@ unless the row names fewer. The noise is referred to the input and is an estimat
      - at most 200
      - noise_cds, tt, ss_hot and ff_hot, worst at gain two and ff_hot
    * - Phase margin, differential loop at a gain of one, with and without the SAR load
-     - 92.2
-     - 98.6
+     - 65.1
+     - 81.1
      - deg
      - at least 60
-     - dm_phase_margin_gain1, worst at ff_hot without the load
+     - dm_phase_margin_gain1, worst at ff_hot without the load; sign-off run of commit 2f92181
    * - Phase margin of the CDS phase 1, with and without the SAR load
-     - 66.4
-     - 95.5
+     - 61.4
+     - 87.2
      - deg
      - at least 60
-     - dm_phase_margin_cds, worst at ss_hot with the load
+     - dm_phase_margin_cds, worst at ss_hot with the load; sign-off run of commit 2f92181
    * - Input-referred offset with CDS at a gain of two, mean minus and plus 3 sigma of 40
        seeds
      - -0.043
@@ -492,8 +492,8 @@ unless the row names fewer. The noise is referred to the input and is an estimat
 
 The mode-change row compares the sample of the phase in which GAIN changes with a held
 gain-two sample and the sample of the next cycle with a held gain-four sample. The phase
-margin of the CDS phase 1 is lowest with the SAR's DAC on the outputs (94.7 deg without it at
-ss_hot), because the top-plate switch between each output and the input node adds a lag that
+margin of the CDS phase 1 is lowest with the SAR's DAC on the outputs (86.5 deg without it at
+ss_hot, sign-off run of commit 2f92181), because the top-plate switch between each output and the input node adds a lag that
 grows with the load.
 
 Offset against noise
@@ -818,13 +818,14 @@ ngspice has no periodic noise analysis. Stretch rows are reported and gate nothi
      - dB
      - at least 66
      -
-   * - Open-loop differential DC gain, one output at 1.8 V and the other at 0.6 V
-     - 69.4
-     - 73.7
-     - 74.5
+   * - Open-loop differential DC gain, one output at 1.8 V and the other at 0.6 V, with the
+       common-mode loop closed as the CMFB holds it in the amplification phase
+     - 60.8
+     - 72.2
+     - 73.5
      - dB
-     - at least 66
-     - worst at ff_hot
+     - at least 66 (own row)
+     - fails at ff_hot, pending; sign-off run of commit 2f92181
    * - Output common mode minus VCMO at the sampling instant, steady level after the worse
        input sign
      - 1.74
@@ -890,19 +891,19 @@ ngspice has no periodic noise analysis. Stretch rows are reported and gate nothi
      - none
      - trimmed by the SAR reference
    * - Phase margin, differential loop
-     - 97.7
-     - 98.3
-     - 99.2
+     - 87.4
+     - 87.7
+     - 88.8
      - deg
      - at least 60
-     -
+     - sign-off run of commit 2f92181
    * - Phase margin, common-mode loop, worse of the two phases
-     - 98.5
-     - 99.5
-     - 100.7
+     - 75.2
+     - 81.5
+     - 82.4
      - deg
      - at least 45
-     -
+     - sign-off run of commit 2f92181
    * - Bias start-up time, worse of a 100 ns and a 10 us supply ramp
      - 1.75
      - 1.80
@@ -955,7 +956,8 @@ Typical performance curves
 Each curve below is made by ``make plots`` from its own ``signoff sim`` run, with the OTA and
 CMFB extracted from their layouts and the other blocks as schematic netlists. The curves were
 made on the circuits of commit ddd676e, which are those of the sign-off run, and every figure
-that these runs printed agrees with the table above to the digits given there. The output
+that these runs printed agrees with the table above to the digits given there, except the gain
+sweep, which was made again on commit 2f92181 with the common-mode loop closed. The output
 common mode of the table comes from the four-cycle stage_cm bench, which the eight-cycle
 curve below confirms.
 
@@ -980,9 +982,12 @@ curve below confirms.
 
    Open-loop differential gain against the differential output level at tt and at ff_hot,
    the corner with the least gain at the swing ends, from bench/gain_sweep.sp (extracted
-   core). That testbench steps the output level of the open-loop setup of bench/ota_ac.sp
-   from -1.2 to +1.2 V in 0.1 V steps and is not part of the sign-off. The gain falls from
-   75.9 dB at the centre to 73.7 dB (tt) and 69.4 dB (ff_hot) at the ends.
+   core, commit 2f92181). That testbench steps the output level of the open-loop setup of
+   bench/ota_ac.sp from -1.2 to +1.2 V in 0.1 V steps, with the common-mode loop closed as
+   the CMFB holds it in the amplification phase, and is not part of the sign-off. The gain
+   falls from 75.3 dB at the centre to 72.2 dB (tt) and 60.8 dB (ff_hot) at the ends. At
+   ff_hot it is below 66 dB at 1.1 V and beyond; at 1.2 V the NMOS cascode on the output at
+   0.6 V has left saturation.
 
 .. figure:: output_cm.png
 
@@ -1018,11 +1023,15 @@ phases with the input-node parasitic, a first-order common-mode loop, the phase 
 non-overlap of the control block, and the test path with the CFG selection, HOLD, the two
 multiplexer gates, the held output resistance and the 20 pF and 1 Mohm test pin.
 
-Every parameter is a ``parameter real`` whose default is the tt figure. The model bench
+Every parameter is a ``parameter real`` whose default is a tt figure of the model bench: that
+of the run of commit 2f92181 for GAIN_HIGH_DB, GAIN_LOW_DB, CM_FC1_HZ and CM_FC2_HZ, which the
+corrected measurements changed, and of earlier runs for the rest, of which HOLD_ON_NS,
+HOLD_OFF_NS, CP_F and INPUT_OFFSET_V differ from that run's tt figures. The model bench
 (scripts/model_bench.py) measures each one at each corner from block runs on the same
 netlists as the stage (extracted OTA and CMFB), runs the model and the transistor stage on the
 full-scale step of the settle testbench, and compares the differential output 200 ns into the
-amplification phase. The figures below come from the sign-off run of commit bab40a0.
+amplification phase. The figures below come from the sign-off run of commit 2f92181 (``.ci/run``
+on a fresh clone, 2026-12-27).
 
 .. list-table::
    :header-rows: 1
@@ -1037,73 +1046,73 @@ amplification phase. The figures below come from the sign-off run of commit bab4
      - Unit
    * - GAIN_DB
      - OTA open loop in the phase-2 network, outputs at VCMO
-     - 75.93
-     - 75.97
-     - 76.57
-     - 75.85
+     - 75.26
+     - 75.32
+     - 75.74
+     - 75.04
      - dB
    * - GAIN_HIGH_DB
-     - the same with the outputs at 1.8 V and 0.6 V
-     - 73.75
-     - 74.48
-     - 71.15
-     - 69.44
+     - the same with the outputs at 1.8 V and 0.6 V, the common-mode loop closed
+     - 72.21
+     - 73.49
+     - 66.61
+     - 60.77
      - dB
    * - GBW_HZ
      - the same, unity-gain frequency with LOAD_F
-     - 42.3
-     - 33.7
-     - 33.4
-     - 53.1
+     - 49.6
+     - 39.5
+     - 39.3
+     - 62.1
      - MHz
    * - LOAD_F
      - capacitance on each output in phase 2
-     - 3.54
-     - 3.88
-     - 3.91
-     - 3.22
+     - 3.61
+     - 3.96
+     - 3.99
+     - 3.30
      - pF
    * - SLEW_A
      - output current of one side at full input
-     - 59.3
-     - 41.4
-     - 65.8
-     - 89.9
+     - 77.0
+     - 53.7
+     - 85.5
+     - 117.4
      - uA
    * - CS_F
      - sampling capacitor
-     - 1.999
-     - 2.197
-     - 2.198
-     - 1.801
+     - 2.004
+     - 2.202
+     - 2.204
+     - 1.806
      - pF
    * - CF_F
      - charge on the input node per output volt, Cf with the OTA's gate charge
-     - 0.9997
-     - 1.0988
-     - 1.0995
-     - 0.9007
+     - 1.0022
+     - 1.1013
+     - 1.1020
+     - 0.9033
      - pF
    * - CP_F
      - rest of the input node
-     - 0.334
-     - 0.334
-     - 0.327
-     - 0.337
+     - 0.345
+     - 0.346
+     - 0.338
+     - 0.350
      - pF
    * - CM_FC2_HZ
      - common-mode loop crossover in phase 2
-     - 5.92
-     - 5.32
-     - 4.79
-     - 6.19
+     - 6.76
+     - 6.07
+     - 5.44
+     - 7.02
      - MHz
    * - P2_RISE_NS
      - PHI2 pin to the phase-2 switches
-     - 3.25
-     - 5.00
+     - 3.32
+     - 5.01
      - 8.26
-     - 3.14
+     - 3.24
      - ns
    * - R_MUX_OHM
      - multiplexer gate at 1.2 V
@@ -1114,10 +1123,10 @@ amplification phase. The figures below come from the sign-off run of commit bab4
      - ohm
    * - R_HELD_OHM
      - held output resistance
-     - 5756
-     - 5897
-     - 6227
-     - 5765
+     - 4964
+     - 5078
+     - 5349
+     - 4971
      - ohm
 
 .. list-table::
@@ -1130,25 +1139,25 @@ amplification phase. The figures below come from the sign-off run of commit bab4
      - ss_hot
      - ff_hot
    * - Model (V)
-     - 1.19915
-     - 1.19917
-     - 1.19905
-     - 1.19885
+     - 1.19907
+     - 1.19911
+     - 1.19887
+     - 1.19848
    * - Transistors, extracted core (V)
-     - 1.19915
-     - 1.19919
-     - 1.19915
-     - 1.19892
+     - 1.19908
+     - 1.19914
+     - 1.19901
+     - 1.19867
    * - Difference (mV), at most 1
-     - 0.0024
-     - 0.021
-     - 0.094
-     - 0.076
+     - 0.0084
+     - 0.024
+     - 0.135
+     - 0.192
    * - THD of the model (dBc), at most -70 (stretch)
-     - -99.1
-     - -100.5
-     - -91.1
-     - -87.3
+     - -95.9
+     - -100.2
+     - -84.9
+     - -77.5
 
 The THD is taken from a 100 kHz, 2.4 Vpp differential sine through the model alone, clocked
 at 2 MS/s and read 200 ns into each phase 2, from a coherent record of 80 samples over four

@@ -138,7 +138,9 @@ and the remaining plan was reviewed once more. Cases R10 to R15 came from that r
        headroom.
      - high
      - PMOS top source plus cascode overdrive of at most 0.44 V at tt (0.39 V on the schematic now), wider NMOS
-       cascodes, and at least 66 dB over the whole swing at every corner.
+       cascodes, and at least 66 dB over the whole swing at every corner. Not met: read with
+       the common-mode loop closed, as in the amplification phase, the swing ends give 60.8 dB
+       at ff_hot (pending).
      - own rows gain_swing_high and gain_swing_low on ota_ac at every corner; ota_ac and inl
        at ff_hot_low in make crossings
    * - R11
@@ -242,7 +244,8 @@ cover them are rows of the project's own configuration.
        200 ns at a gain of four.
      - medium
      - A SAR client bench, and the bias reference raised so that the slew current grows
-       about 30% at every corner with the gain at the swing ends kept at 66 dB.
+       about 30% at every corner with the gain at the swing ends kept at 66 dB (not met at
+       ff_hot, R10).
      - settling_sar at gains two and four, settling_sar_cds, gain_swing_high and
        gain_swing_low
 

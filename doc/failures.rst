@@ -318,3 +318,31 @@ Mode register against the static level shifter
    The master of the lean control holds on its gate alone, because its window lasts a few
    nanoseconds, and the slave has clocked feedback. The master of the present control has clocked
    feedback as well, off while it follows its pin, and its decode checks pass with lshift_static.
+
+Phase margins and the swing-end gain overstated by their benches
+   The loop benches formed Tv = -vy/vx and Ti = iy/ix correctly but combined them as
+   T = (Tv Ti + 1)/(Tv + Ti), where Middlebrook's result for these ratios is
+   T = (Tv Ti - 1)/(Tv + Ti + 2). On a loop of known gain (1000 with a pole at 100 kHz,
+   returned through 1 kohm into 1 pF, exact margin 61.2 deg) the old combination read 70.8 deg.
+   Every published margin was 5 to 27 deg high (the new figures from ``signoff sim`` of
+   commit 2f92181 on the extracted core at the four corners): dm_phase_margin read 98.2 to 99.7 deg
+   and now reads 87.4 to 88.8 deg, cm_phase_margin 98.4 to 100.5 and now 75.2 to 82.4 deg,
+   dm_phase_margin_gain1 92.1 and now 65.1 deg at ff_hot, and the CDS phase 1 with the SAR
+   load 66.4 and now 61.4 deg at ss_hot, which fails its 60 deg
+   at the ss_passive_fast crossing (57.4 deg). Nothing had checked the combination against a
+   known answer. It is now one function in bench/loop_gain.inc, which every loop bench uses,
+   and tests/test_loop_gain.py runs it on two loops of known gain and loading.
+
+   The open-loop benches held the VCMFB servo at AC with 1 F behind 100 Mohm, so at the 1 Hz of
+   the gain readings VCMFB was an AC ground and the common-mode loop was open, where the CMFB
+   capacitors keep it closed in the amplification phase. With the outputs at VCMO this changes
+   nothing. With one output at 0.6 V the NMOS cascode of that side leaves saturation when fast
+   and hot (0.18 V across it against 0.20 V at ff_hot, and 167 uS of output conductance
+   against 14 uS for the other side's cascode), and the open loop averaged the two halves'
+   gains where the closed one lets the weaker half set it. gain_swing_high and gain_swing_low read 68.3 dB at ff_hot
+   and now 60.8 dB, a miss of the plan's 66 dB (57.7 dB at ss_passive_fast); a DC reading of
+   the same copies agrees with the closed-loop figures to 0.02 dB. The servo now acts at AC
+   in ota_ac, gain_sweep and the model's open-loop copy. The model's GAIN_HIGH_DB follows, and
+   with it its THD at ff_hot, -83.3 then -77.5 dBc. No circuit change was tried, because no
+   row of the specification binds the gain at the swing ends: dc_gain holds at 75.0 dB and
+   inl at 0.011 % FS at ff_hot.

@@ -3,8 +3,8 @@
 module anafold_model #(
     // OTA in the amplification phase
     parameter real GAIN_DB        = 75.262,
-    parameter real GAIN_HIGH_DB   = 72.692,       // OUTP at VCMO + SWING_V/2, OUTN at VCMO - SWING_V/2
-    parameter real GAIN_LOW_DB    = 72.6882,      // the reverse
+    parameter real GAIN_HIGH_DB   = 72.2083,      // OUTP at VCMO + SWING_V/2, OUTN at VCMO - SWING_V/2, CM loop closed
+    parameter real GAIN_LOW_DB    = 72.2083,      // the reverse
     parameter real SWING_V        = 1.2,
     parameter real HOLD_HIGH_V    = 225.911e-6,   // static differential input about the offset that holds +SWING_V
     parameter real HOLD_LOW_V     = -225.911e-6,  // and -SWING_V
@@ -22,8 +22,8 @@ module anafold_model #(
     parameter real CB_F = 0.250514e-12,         // group B
 
     // common-mode loop
-    parameter real CM_FC1_HZ   = 3.77236e6,     // crossover in phase 1
-    parameter real CM_FC2_HZ   = 6.58301e6,     // crossover in phase 2
+    parameter real CM_FC1_HZ   = 3.77794e6,     // crossover in phase 1
+    parameter real CM_FC2_HZ   = 6.75812e6,     // crossover in phase 2
     parameter real CM_OFFSET_V = 0.00118462,
 
     // switch phases, from the half level of a pin to that of the switch signal

@@ -87,9 +87,11 @@ on the input node with the offset.
 
 ## Results
 
-Every figure in the tables of this section comes from one run of `.ci/run` on commit c7073d6
-on 2026-12-26, in a fresh clone with an empty HOME, which ran `signoff run` on both
-configurations side by side. Both ended in SIGNOFF PASS. In the whole-stage
+Every figure in the tables of this section comes from one run of `.ci/run` on commit 2f92181
+on 2026-12-27, in a fresh clone with an empty HOME, which ran `signoff run` on both
+configurations side by side. signoff/core.toml ended in SIGNOFF PASS and signoff/anafold.toml
+in SIGNOFF OPEN, because its rows gain_swing_high and gain_swing_low fail at ff_hot and are
+pending, so the whole stage is not signed off. In the whole-stage
 runs of signoff/anafold.toml the ota and cmfb cells are the netlists that Magic extracted from
 their layouts (capacitance only) with the fingers regrouped into the schematic's devices, and
 bias, sampler, testmux, lshift, lshift_static and control are their schematic netlists, so the netlist column reads "extracted core". signoff's own table labels
@@ -104,7 +106,7 @@ gain of two without CDS.
 |---|---|---|---|---|---|
 | settling | at most 200 ns | 116.6 ns | ss_cold | 67.6 to 116.6 ns | extracted core |
 | dc_gain | at least 66 dB | 75.0 dB | ff_hot | 75.0 to 75.7 dB | extracted core |
-| gain_swing_high, gain_swing_low (own) | at least 66 dB | 68.3 dB | ff_hot | 68.3 to 73.7 dB | extracted core |
+| gain_swing_high, gain_swing_low (own) | at least 66 dB | 60.8 dB, fails (pending) | ff_hot | 60.8 to 73.5 dB, common-mode loop closed | extracted core |
 | output_cm_mismatch | within 15 mV | 5.28 mV | tt, sample 38 | -3.57 to 5.28 mV | extracted core |
 | output_cm | within 15 mV | 2.64 mV | ss_hot | 1.84 to 2.64 mV | extracted core |
 | inl | at most 0.05 % FS | 0.0111 % FS | ff_hot | 0.0008 to 0.0111 % FS | extracted core |
@@ -115,15 +117,15 @@ gain of two without CDS.
 | function_tt | at most 1 % FS at tt | 0.038 % FS | tt | | extracted core |
 | function | at most 1 % FS | 0.056 % FS | ff_hot | 0.036 to 0.056 % FS | extracted core |
 | gain_error (stretch) | none | -0.107 % | ff_hot | -0.107 to -0.071 % | extracted core |
-| dm_phase_margin | at least 60 deg | 98.2 deg | ss_cold | 98.2 to 99.7 deg | extracted core |
-| cm_phase_margin | at least 45 deg | 98.4 deg | ff_hot | 98.4 to 100.5 deg | extracted core |
+| dm_phase_margin | at least 60 deg | 87.4 deg | ff_hot | 87.4 to 88.8 deg | extracted core |
+| cm_phase_margin | at least 45 deg | 75.2 deg | ss_hot | 75.2 to 82.4 deg | extracted core |
 | startup | at most 5 us | 2.13 us | ss_hot | 1.64 to 2.13 us | schematic (bias) |
 | test_mode | done = 1 | 1 | every corner | 1 at all four corners | extracted core, sequencer in Icarus |
 | test_pin_cm (stretch) | within 5 mV | -2.38 mV | ss_hot | -2.38 to -1.73 mV | extracted core |
 | testmode_readings (own) | at most 5 mV | 0.78 mV | ss_hot | 0.25 to 0.78 mV | extracted core |
 | testmode_levels (own) | at most 25 mV | 7.89 mV | ff_hot | 7.44 to 7.89 mV | extracted core |
-| model_agreement | at most 1 mV | 0.195 mV | ff_hot | 0.0085 to 0.195 mV | model against the extracted core |
-| thd (stretch) | at most -70 dBc | -83.3 dBc | ff_hot | -100.7 to -83.3 dBc | model |
+| model_agreement | at most 1 mV | 0.192 mV | ff_hot | 0.0084 to 0.192 mV | model against the extracted core |
+| thd (stretch) | at most -70 dBc | -77.5 dBc | ff_hot | -100.2 to -77.5 dBc | model |
 | sequencer_bench | 0 failures | 0 | | 237 checks (sequencer_checks, at least 6) | RTL in Icarus, around the model |
 | sequencer_reset | 0 unknown outputs | 0 | | | RTL in Icarus |
 | flow_setup_slack | at least 0 ns | 48.76 ns | slow | 48.76 and 49.49 ns | routed, slow and fast, 5% derate |
@@ -149,15 +151,15 @@ four, its reason in signoff/anafold.toml.
 | inl_modes | gains one and four | at most 0.05 % FS | 0.0150 % FS | ff_hot, gain four | 0.0014 to 0.0150 % FS at ss_hot and ff_hot | extracted core |
 | noise_modes (estimate from .noise) | gains one and four | at most 150 uVrms at the input at 125 C | 138.4 uVrms | ff_hot, gain one | 81.4 to 138.4 uVrms | extracted core |
 | noise_cds (estimate from .noise) | CDS at gains one, two and four | at most 200 uVrms at the input at 125 C | 185.8 uVrms | ff_hot, gain two | 106.6 to 185.8 uVrms | extracted core |
-| dm_phase_margin_gain1 | gain one, with and without the SAR load | at least 60 deg | 92.1 deg | ff_hot, no SAR load | 92.1 to 98.6 deg | extracted core |
-| dm_phase_margin_cds | CDS phase 1, with and without the SAR load | at least 60 deg | 66.4 deg | ss_hot, SAR load on | 66.4 to 95.5 deg | extracted core |
+| dm_phase_margin_gain1 | gain one, with and without the SAR load | at least 60 deg | 65.1 deg | ff_hot, no SAR load | 65.1 to 81.1 deg | extracted core |
+| dm_phase_margin_cds | CDS phase 1, with and without the SAR load | at least 60 deg | 61.4 deg | ss_hot, SAR load on | 61.4 to 87.2 deg | extracted core |
 | cds_offset_mismatch | CDS at gain two | within 0.5 mV, mean and 3 sigma | 0.040 mV | tt | mean minus and plus 3 sigma -0.038 and 0.040 mV | extracted core |
 | cds_offset | CDS at gain two | within 0.5 mV | -0.0008 mV | ff_hot | nominal devices | extracted core |
 | mode_change | GAIN 00 to 01 in phase 2 | at most 0.05 % | 0.0010 % | ff_hot | 0.0001 and 0.0010 %, ss_cold and ff_hot | extracted core |
 | test_mode_gain4_cds | gain four with CDS, VREF 1.5 V | done = 1 at tt | 1 | tt | | extracted core, sequencer in Icarus |
 | test_mode_gain4_cds_gain | gain four with CDS, VREF 1.5 V | within 1 % at tt | -0.64 % | tt | gain 3.975 from the two reference readings | extracted core, sequencer in Icarus |
 | model_agreement_gain1 | gain one | at most 1 mV | 0.060 mV | ff_hot | 0.0013 to 0.060 mV | model against the extracted core |
-| model_agreement_gain4 | gain four | at most 1 mV | 0.271 mV | ff_hot | 0.021 to 0.271 mV | model against the extracted core |
+| model_agreement_gain4 | gain four | at most 1 mV | 0.267 mV | ff_hot | 0.021 to 0.267 mV | model against the extracted core |
 
 The noise rows of the modes are referred to the input, and each is the sum of a phase-1 and a
 phase-2 part (ss_cold at 125 C gives the figures of ss_hot). In the CDS phase 1 the SAR's DAC
@@ -172,7 +174,7 @@ is off the outputs, as a SAR that converts in phase 1 has it.
 | CDS, gain four | 99.3 + 52.5 = 112.3 uV | 93.4 + 51.4 = 106.6 uV | 104.4 + 55.0 = 118.0 uV |
 
 The parts add in power, not in amplitude, and each is rounded on its own. The phase margin of the CDS phase 1 is lowest with
-the SAR's DAC on the outputs (66.4 deg at ss_hot, 94.7 deg without it), because the 2 um
+the SAR's DAC on the outputs (61.4 deg at ss_hot, 86.5 deg without it), because the 2 um
 top-plate switch between each output and the input node adds a lag that grows with the load.
 
 The noise row is the sum of two parts, both estimates from .noise with the extracted core.
@@ -203,10 +205,14 @@ pair's gate area that Magic's rules for this kit count once more as wiring. With
 gate capacitance a side (34 fF a unit in the operating point of ota_ac at tt on the schematic)
 and the sampler's estimated 40 fF, the input node comes to about 0.35 pF, its budget.
 
-No row of either configuration is pending. signoff/pending holds items of the project's own:
-the CI time (see CI time), the lean control that would cut it, the first operating point of the
-over-range bench with railed inputs at ff_passive_slow, and two misses at the crossings of the
-ranges (see Crossings of the ranges). gain_swing_high, gain_swing_low, testmode_readings,
+Two rows are pending, both of this project's own: gain_swing_high and gain_swing_low fail at
+ff_hot, 60.8 dB against 66 dB, where the NMOS cascode on the side at 0.6 V has left saturation,
+so that half sets the differential gain. No row of the specification binds the gain at the
+swing ends: dc_gain (outputs at VCMO) holds at 75.0 dB and inl at 0.0111 % FS there. The other
+items of signoff/pending are the project's own: the CI time (see CI time), the lean control
+that would cut it, the first operating point of the over-range bench with railed inputs at
+ff_passive_slow, and three misses at the crossings of the ranges (see Crossings of the
+ranges). gain_swing_high, gain_swing_low, testmode_readings,
 testmode_levels, control_nonoverlap, control_decode, static_shift_delay, static_shift_swing and
 the rows of the modes are rows of this project's own configuration. The four planted faults of signoff/anafold.toml were caught in the same run:
 the start-up kick wired to VBN (startup), the VK1 triode device drawn ten times too wide
@@ -304,10 +310,13 @@ locked corner covers: ss at 3.6 V and -40 C, ff at 2.7 V and 125 C, ss with the 
 at 2.7 V and 125 C, and ff with the wcs passives at 3.6 V and -40 C, with the modes and the
 over-range bench (bench/overrange.sp) among them. doc/crossings.rst holds the results of its
 run on the circuits of commit cfcff59, in which the last benches did not finish within the
-time-out because a sign-off run shared the machine. The gain at the swing ends reads 65.7 dB
-at ss with the bcs passives, below the 66 dB of the gain_swing rows (signoff/pending); every
-other row held. The model bench was not run at the crossings after the modes came into the
-model. The over-range bench was run again at all four crossings on the circuits of commit
+time-out because a sign-off run shared the machine. The gain at the swing ends and the phase
+margins there come from `signoff sim` of ota_ac, ota_loop, cm_loop and mode_loop at the four
+points on commit 2f92181. The gain at the swing ends fails the 66 dB of the gain_swing rows at
+both 2.7 V hot points, 57.7 dB at ss with the bcs passives and 61.6 dB at ff, and the CDS phase
+margin with the SAR load fails its 60 deg at ss with the bcs passives, 57.4 deg (both in
+signoff/pending); every other row that ran held. The model bench was not run at the crossings
+after the modes came into the model. The over-range bench was run again at all four crossings on the circuits of commit
 3dc417a: at the two 2.7 V hot crossings the sample after the over-range one is 0.07 and 0.11%
 off a later sample of the same input, above the 0.05% settling accuracy, and at ff_passive_slow
 the present control loses the first operating point of the run (both in signoff/pending).
@@ -393,12 +402,17 @@ startup benches into figures, and tests/ holds the tests of every script.
 
 ## CI time
 
-`.ci/run` of commit c7073d6, in a fresh clone with an empty HOME and the shared folder beside
-it, took 29 min 12 s of wall time and 12,054 CPU seconds (11,994 s user and 60 s system, from
-/usr/bin/time) on this 8-core machine, exit 0, with both configurations at SIGNOFF PASS, 47 rows
-and 4 faults in signoff/anafold.toml, and 380 tests passed. That is over the budget of 10,000
-CPU seconds, which a machine of two cores needs to finish within the 120 minutes of CI, so the
-CI time stays in signoff/pending.
+`.ci/run` of commit 2f92181, in a fresh clone with an empty HOME and the shared folder beside
+it, took 48 min 4 s of wall time and 20,757 CPU seconds (20,652 s user and 105 s system, from
+/usr/bin/time) on this 8-core machine on 2026-12-27, exit 0, with signoff/core.toml at SIGNOFF
+PASS and signoff/anafold.toml at SIGNOFF OPEN (45 of 47 rows met, the two gain_swing rows
+pending, 4 of 4 faults caught), and 389 tests passed. The circuits are those of commit c7073d6,
+whose run on 2026-12-26 took 29 min 12 s and 12,054 CPU seconds with every figure of the
+tables above the same except the corrected rows, so the host was slower: one offset run at tt
+(`signoff sim --samples 0 -j 1`, run alone) took 63.4 CPU s on 2026-12-27 against 33.7 s on
+2026-12-26. Either figure is over the budget of 10,000 CPU seconds, which a machine of two
+cores needs to finish within the 120 minutes of CI, so the CI time stays in signoff/pending.
+The per-bench figures below were taken on 2026-12-26.
 
 The cost of a run follows the transistors of the stage, because ngspice spends most of it
 evaluating the PSP devices. Against commit 9efdb2a the stage went from 864 to 614 transistor
@@ -450,7 +464,7 @@ flow 84 s, the sequencer benches 62 s (timed on commit 3dc417a, after the change
 core's configuration signoff/core.toml about 45 s, which with the package installation comes
 to about 300 CPU seconds. The rest is whole-stage simulation, and most of it is control: scaled
 by the offset run at tt (38.7 to 28.8 s), the lean control would bring the same .ci/run to
-about 9,000 CPU seconds.
+about 9,000 CPU seconds at the host speed of 2026-12-26.
 
 ## Documents
 
