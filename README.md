@@ -375,8 +375,8 @@ one simulation at a time (about 18 minutes).
 | noise | bench/noise.sp | vn_uvrms, vn_phase1_uv and vn_phase2_uv |
 | noise_mode | bench/noise_mode.sp | vn_in_uv, vn_in_phase1_uv and vn_in_phase2_uv referred to the input, in any mode, with the SAR's DAC off the outputs in the CDS phase 1 |
 | mode_loop | bench/mode_loop.sp | pm_deg by double injection at a gain of one or in the CDS phase 1, with or without the SAR load |
-| ota_ac | bench/ota_ac.sp | gain_db, and gain_high_db and gain_low_db with one output at 1.8 V and 0.6 V |
-| ota_loop, cm_loop | bench/ota_loop.sp, bench/cm_loop.sp | pm_deg by double injection |
+| ota_ac | bench/ota_ac.sp | gain_db, and gain_high_db and gain_low_db with one output at 1.8 V and 0.6 V, the common-mode loop closed |
+| ota_loop, cm_loop | bench/ota_loop.sp, bench/cm_loop.sp | pm_deg by double injection, the two runs combined by bench/loop_gain.inc (tested on loops of known gain in tests/test_loop_gain.py) |
 | startup | bench/startup.sp | time_us from a fast and a slow supply ramp against a separately solved live current, the reference current taken from a tail unit on VBT |
 | lshift | bench/lshift.sp | static_delay_ns and static_swing_pct of lshift_static, each output loaded by a control gate and 10 fF, with the same figures of lshift beside them |
 | control | bench/control.sp | nonoverlap_ns with HOLD changed inside both phases, decode_errors over the CFG and TSEL states and the eight states of GAIN and CDS, with mode changes in the middle of phase 2, late in phase 1 and under HOLD |
