@@ -205,7 +205,8 @@ Settling with a SAR client at a gain of four
    30% (tail 108 uA in place of 83 uA at ss_cold). The triode devices of the cascode bias were
    widened so that the sinks and top sources keep their margin above saturation. Settling with
    the client then took 165.8 and 147.9 ns at ss_cold, the gain at the swing ends fell from
-   69.4 to 68.3 dB at ff_hot, and the supply current at tt rose from 0.36 to 0.46 mA.
+   69.4 to 68.3 dB at ff_hot (read with the common-mode loop open, see below), and the supply
+   current at tt rose from 0.36 to 0.46 mA.
 
 Track clock of the SAR client
    With the client's track switch driven exactly on PHI2, the switch opened before the stage's
@@ -275,8 +276,10 @@ Gain at the swing ends at a crossing
    swing ends at ss_passive_fast (ss transistors, bcs resistor, 2.7 V, 125 C), below the 66 dB
    of the gain_swing rows, where release two read 68.4 dB. The bias reference raised by 30% for
    the SAR client sets every current by the rppd, so the fast resistor raises them further at
-   the lowest supply and the cascodes lose their margin. The locked corners keep 68.3 dB. It is
-   not mended yet and is listed in signoff/pending.
+   the lowest supply and the cascodes lose their margin. These figures were read with the
+   common-mode loop open (Phase margins and the swing-end gain overstated by their benches);
+   with it closed the same point reads 57.7 dB and the locked corner ff_hot 60.8 dB. It is not
+   mended and is listed in signoff/pending.
 
 Offset flattered by the extraction finger by finger
    The drawn OTA and CMFB were simulated from signoff's own extraction, which gives one device
