@@ -42,7 +42,7 @@ def true_margin(loop):
     return crossover, 180 + np.degrees(np.angle(true_loop(crossover, *loop)))
 
 
-def deck(loop, include):
+def deck(loop, include, ti_line="let ti = i(vbrk)/(1 - i(vbrk))", combine="let t = loopgain(tva, ti)"):
     a0, pole, r_return, c_forward, r_forward = loop
     # the pole: a transconductance of 1 mS into 1 Mohm and its capacitor
     c_pole = 1 / (2 * np.pi * pole * 1e6)
@@ -65,9 +65,9 @@ let tv = -v(Y)/v(X)
 alter @vbrk[acmag] = 0
 alter @iinj[acmag] = 1
 ac dec 40 1k 10g
-let ti = i(vbrk)/(1 - i(vbrk))
+{ti_line}
 let tva = ac1.tv
-let t = loopgain(tva, ti)
+{combine}
 let t_re = real(t)
 let t_im = imag(t)
 wrdata loop.dat t_re t_im
@@ -82,10 +82,10 @@ print pm_deg
 """
 
 
-def run(tmp_path, loop, include=INCLUDE):
+def run(tmp_path, loop, include=INCLUDE, **options):
     ngspice = shutil.which("ngspice")
     assert ngspice, "ngspice is not on PATH"
-    (tmp_path / "known.sp").write_text(deck(loop, include))
+    (tmp_path / "known.sp").write_text(deck(loop, include, **options))
     result = subprocess.run([ngspice, "-b", "known.sp"], cwd=tmp_path, capture_output=True, text=True,
                             timeout=120)
     text = result.stdout + result.stderr
@@ -93,11 +93,21 @@ def run(tmp_path, loop, include=INCLUDE):
     data = tmp_path / "loop.dat"
     if result.returncode != 0 or margin is None or not data.exists():
         raise RuntimeError(f"the known-loop deck gave no loop gain:\n{text[-2000:]}")
+    frequency, loop_gain = read_loop(data)
+    return float(margin.group(1)), frequency, loop_gain
+
+
+def read_loop(path):
     # wrdata writes the frequency before each vector: f, real part, f, imaginary part
-    table = np.loadtxt(data)
-    if table.ndim != 2 or table.shape[1] != 4 or not np.array_equal(table[:, 0], table[:, 2]):
-        raise RuntimeError(f"{data} is not a table of frequency, real and imaginary parts")
-    return float(margin.group(1)), table[:, 0], table[:, 1] + 1j * table[:, 3]
+    if not Path(path).read_text().strip():
+        raise RuntimeError(f"{path} is empty")
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise RuntimeError(f"{path}: {error}") from None
+    if table.shape[0] < 2 or table.shape[1] != 4 or not np.array_equal(table[:, 0], table[:, 2]):
+        raise RuntimeError(f"{path} is not a table of frequency, real and imaginary parts")
+    return table[:, 0], table[:, 1] + 1j * table[:, 3]
 
 
 @pytest.mark.parametrize("loop", [LIGHT, HEAVY], ids=["light", "heavy"])
@@ -112,6 +122,33 @@ def test_known_margins():
     # the light loop of a known answer: its phase margin is 61.2 deg, and the heavy one's is lower
     assert true_margin(LIGHT)[1] == pytest.approx(61.23, abs=0.01)
     assert true_margin(HEAVY)[1] < true_margin(LIGHT)[1] - 10
+
+
+def test_swapped_current_sign_is_caught(tmp_path):
+    # the current into the forward side taken for that into the return side reads far off
+    _, frequency, measured = run(tmp_path, LIGHT, ti_line="let ti = (1 - i(vbrk))/i(vbrk)")
+    assert np.max(np.abs(measured / true_loop(frequency, *LIGHT) - 1)) > 0.1
+
+
+def test_both_orders_of_the_runs(tmp_path):
+    # Middlebrook's result is symmetric in the two ratios: tv and ti given the other way round
+    # read the same loop
+    _, frequency, measured = run(tmp_path, LIGHT, combine="let t = loopgain(ti, tva)")
+    assert np.max(np.abs(measured / true_loop(frequency, *LIGHT) - 1)) < 1e-3
+
+
+@pytest.mark.parametrize("text", ["", "1 2 3 4\n", "1 2 1 3\n2 2 3 3\n", "1 2 1 3\n2 x 2 3\n",
+                                  "1 2 1\n2 3 2\n"])
+def test_garbled_table_fails(tmp_path, text):
+    path = tmp_path / "loop.dat"
+    path.write_text(text)
+    with pytest.raises(RuntimeError):
+        read_loop(path)
+
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises((RuntimeError, OSError)):
+        read_loop(tmp_path / "absent.dat")
 
 
 def test_missing_combination_fails(tmp_path):
