@@ -341,10 +341,12 @@ Phase margins and the swing-end gain overstated by their benches
    capacitors keep it closed in the amplification phase. With the outputs at VCMO this changes
    nothing. With one output at 0.6 V the NMOS cascode of that side leaves saturation when fast
    and hot (0.18 V across it against 0.20 V at ff_hot, and 167 uS of output conductance
-   against 14 uS for the other side's cascode), and the open loop averaged the two halves'
+   against 14 uS for the other side's cascode, from the operating point of ota_ac's high copy
+   run by hand outside CI on the extracted core of commit 2f92181), and the open loop averaged the two halves'
    gains where the closed one lets the weaker half set it. gain_swing_high and gain_swing_low read 68.3 dB at ff_hot
    and now 60.8 dB, a miss of the plan's 66 dB (57.7 dB at ss_passive_fast); a DC reading of
-   the same copies agrees with the closed-loop figures to 0.02 dB. The servo now acts at AC
+   the same copies (gates fixed at their operating point, 10 uV either way, run by hand outside
+   CI) agrees with the closed-loop figures to 0.02 dB. The servo now acts at AC
    in ota_ac, gain_sweep and the model's open-loop copy. The model's GAIN_HIGH_DB follows, and
    with it its THD at ff_hot, -83.3 then -77.5 dBc. No circuit change was tried, because no
    row of the specification binds the gain at the swing ends: dc_gain holds at 75.0 dB and
